@@ -7,8 +7,7 @@ xcal_clk clk cal_clk_in vdd 0 sg13g2_buf_4
 
 * Power-on reset, released at 20 ns
 vcal_rst cal_rst_src 0 pwl(0 0 20n 0 20.03n {vdd})
-rcal_rst cal_rst_src cal_rst_in 50
-xcal_rst cal_rst_n cal_rst_in vdd 0 sg13g2_buf_1
+rcal_rst cal_rst_src cal_rst_n 50
 
 * Comparator decision through a kit buffer
 xcal_above cal_above_buf above vdd 0 sg13g2_buf_1
@@ -52,25 +51,27 @@ acal_watch [cal_write_d cal_target_d0 cal_target_d1 cal_target_d2 cal_target_d3 
 acal_pilot [src_on_d src_level_d0 src_level_d1 src_level_d2 src_level_d3]
 + [pilot_on pilot_level0 pilot_level1 pilot_level2 pilot_level3] cal_dac
 
-* Code and tap drivers
-xcal_code1_0 code1_0 cal_code1_0 vdd 0 sg13g2_buf_1
-xcal_code1_1 code1_1 cal_code1_1 vdd 0 sg13g2_buf_1
-xcal_code1_2 code1_2 cal_code1_2 vdd 0 sg13g2_buf_1
-xcal_code1_3 code1_3 cal_code1_3 vdd 0 sg13g2_buf_1
-xcal_code1_4 code1_4 cal_code1_4 vdd 0 sg13g2_buf_1
-xcal_code2_0 code2_0 cal_code2_0 vdd 0 sg13g2_buf_1
-xcal_code2_1 code2_1 cal_code2_1 vdd 0 sg13g2_buf_1
-xcal_code2_2 code2_2 cal_code2_2 vdd 0 sg13g2_buf_1
-xcal_code2_3 code2_3 cal_code2_3 vdd 0 sg13g2_buf_1
-xcal_code2_4 code2_4 cal_code2_4 vdd 0 sg13g2_buf_1
-xcal_tap0 tap_sel0 cal_tap0 vdd 0 sg13g2_buf_1
-xcal_tap1 tap_sel1 cal_tap1 vdd 0 sg13g2_buf_1
-xcal_tap2 tap_sel2 cal_tap2 vdd 0 sg13g2_buf_1
-xcal_tap3 tap_sel3 cal_tap3 vdd 0 sg13g2_buf_1
-xcal_tap4 tap_sel4 cal_tap4 vdd 0 sg13g2_buf_1
-xcal_tap5 tap_sel5 cal_tap5 vdd 0 sg13g2_buf_1
-xcal_tap6 tap_sel6 cal_tap6 vdd 0 sg13g2_buf_1
-xcal_tap7 tap_sel7 cal_tap7 vdd 0 sg13g2_buf_1
+* Code and tap drivers. Each bridge output drives its pin through 2 kohm, about the
+* output resistance of the kit's smallest buffer: kit buffers here cost a quarter of
+* the run time, since every one is evaluated at every step of the 19 GHz pilot.
+rcal_code1_0 cal_code1_0 code1_0 2k
+rcal_code1_1 cal_code1_1 code1_1 2k
+rcal_code1_2 cal_code1_2 code1_2 2k
+rcal_code1_3 cal_code1_3 code1_3 2k
+rcal_code1_4 cal_code1_4 code1_4 2k
+rcal_code2_0 cal_code2_0 code2_0 2k
+rcal_code2_1 cal_code2_1 code2_1 2k
+rcal_code2_2 cal_code2_2 code2_2 2k
+rcal_code2_3 cal_code2_3 code2_3 2k
+rcal_code2_4 cal_code2_4 code2_4 2k
+rcal_tap0 cal_tap0 tap_sel0 2k
+rcal_tap1 cal_tap1 tap_sel1 2k
+rcal_tap2 cal_tap2 tap_sel2 2k
+rcal_tap3 cal_tap3 tap_sel3 2k
+rcal_tap4 cal_tap4 tap_sel4 2k
+rcal_tap5 cal_tap5 tap_sel5 2k
+rcal_tap6 cal_tap6 tap_sel6 2k
+rcal_tap7 cal_tap7 tap_sel7 2k
 
 * Pilot at 19 GHz from 50 ohms, -56 dBm available at level 0 and 4 dB a level
 bcal_pilot cal_pilot_src 0 v = 1.0024m * v(pilot_on) / {vdd}

@@ -6,9 +6,13 @@
 * supply
 vdd vdd 0 {vdd}
 
-* Trapezoidal steps at the default tolerance: the 19 GHz pilot runs for about half a
-* microsecond, and gear at reltol 1e-4 took three times as long over the same 20 ns of pilot.
+* Trapezoidal steps at reltol 1e-3. Over 20 ns of pilot they read the detector 2.0% of dV0
+* below a 1 ps reference at tt. A 2 ps cap would read better at the same cost under the
+* pilot, but it would also hold the 1 us wait to 2 ps steps.
 .options method=trap reltol=1e-3
+
+* KLU gives the same solution as the default sparse solver in about a tenth less time.
+.options klu
 
 * circuit: the pilot drives rf_in behind 50 ohm, the output sees 50 ohm
 xtop rf_in rf_out code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4

@@ -11,29 +11,17 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-* step the available input power: the pilot's levels from -56 dBm in 4 dB, then 2 dB steps to 0 dBm
-let levels = vector(22)
-let levels[0] = -56
-let index = 1
-while index < 22
-  if index < 9
-    let levels[index] = levels[index - 1] + 4
-  else
-    let levels[index] = levels[index - 1] + 2
-  end
-  let index = index + 1
-end
-let count = length(levels)
+* Step the available input power: three small-signal levels, the pilot's top window at
+* -20 dBm, and 1 dB steps through the compression knee of every corner.
 let index = 0
-while index < count
-  let pin = levels[index]
-  let amplitude = sqrt(8*50*1e-3*10^(pin/10))
+foreach pin -56 -48 -40 -32 -28 -26 -24 -23 -22 -21 -20 -19 -18 -16 -14
+  let amplitude = sqrt(8*50*1e-3*10^($pin/10))
   alter vin sin = [ 0 $&amplitude 19e9 ]
   tran 2p 1.5n 0 2p
   linearize v(rf_out)
   set file = "compress_{$&index}.txt"
   wrdata $file v(rf_out)
-  echo "$&pin" > "compress_{$&index}.pin"
+  echo "$pin" > "compress_{$&index}.pin"
   let index = index + 1
 end
 .endc

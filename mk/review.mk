@@ -1,0 +1,21 @@
+# Design-review runs of the sign-off set-up, and the long runs kept out of CI
+
+CROSSED := review/crossed.toml
+CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_slow_passives,slow_cold
+CROSSED_BENCHES := startup stab states ladder detector comparator
+
+.PHONY: review-integration review-crossed mismatch
+
+# Detector output under the pilot at each integration setting against a 1 ps reference
+review-integration: build
+	$(SIGNOFF) sim $(CONFIG) integration --corner tt,slow_cold -j 2 --out build/signoff/review-integration
+
+# Each block's shortest bench at the crossed corners
+review-crossed: build
+	for bench in $(CROSSED_BENCHES); do \
+		$(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossed-$$bench || exit 1; \
+	done
+
+# Whole-circuit calibration of one tap at typical with three fixed mismatch seeds
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) cal_tap --corner tt --samples 3 -j 3 --out build/signoff/mismatch
