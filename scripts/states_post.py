@@ -119,16 +119,27 @@ def phase_rms(phase_deg):
     return float(np.sqrt(np.mean(deviation ** 2)))
 
 
+def band_step_rms(band_gain, entries):
+    """RMS step error of the entries against the 0.5 dB ladder from entry 0, at every frequency."""
+    selected = np.array([band_gain[code1, code2, :] for code1, code2 in entries])
+    ladder = STEP_DB * np.arange(len(entries))
+    error = (selected - selected[0]) + ladder[:, np.newaxis]
+    return np.sqrt(np.mean(error ** 2, axis=0))
+
+
 def evaluate(frequency, s21, s11):
     pilot = pilot_index(frequency)
-    gain = decibels(s21[:, :, pilot])
+    band_gain = decibels(s21)
+    gain = band_gain[:, :, pilot]
     phase = np.degrees(np.angle(s21[:, :, pilot]))
     result = {
         "gain": gain,
         "phase": phase,
         "range_db": float(gain.max() - gain.min()),
         "s11_max_db": float(decibels(s11).max()),
+        "frequency": frequency,
         "placements": [],
+        "band": [],
         "failures": [],
     }
 
@@ -141,12 +152,20 @@ def evaluate(frequency, s21, s11):
             continue
         selected = np.array([phase[code1, code2] for code1, code2 in entries])
         result["placements"].append((delta, entries, phase_rms(selected)))
+        result["band"].append((delta, band_step_rms(band_gain, entries)))
     if result["failures"]:
         return result
 
     worst = max(result["placements"], key=lambda placement: placement[2])
     result["phase_rms_deg"] = worst[2]
     result["gain_max_db"] = float(gain[result["placements"][-1][1][0]])
+
+    # Find the worst frequency and placement of the step error
+    band_worst = max(result["band"], key=lambda placement: placement[1].max())
+    index = int(np.argmax(band_worst[1]))
+    result["band_step_rms_db"] = float(band_worst[1][index])
+    result["band_step_worst_ghz"] = float(frequency[index] / 1e9)
+    result["band_step_worst_delta_db"] = band_worst[0]
     return result
 
 
@@ -182,11 +201,26 @@ def report(result):
         print(f"  {failure}")
     print()
 
+    # Step error over the band for each placement
+    frequency = result["frequency"]
+    pilot = pilot_index(frequency)
+    print("rms step error over the band of the entries picked at 19 GHz")
+    print(f"  delta_db  {frequency[0] / 1e9:5.1f}GHz  {frequency[pilot] / 1e9:5.1f}GHz  "
+          f"{frequency[-1] / 1e9:5.1f}GHz  worst_db  at_ghz")
+    for delta, rms in result["band"]:
+        index = int(np.argmax(rms))
+        print(f"  {delta:8.1f}  {rms[0]:8.3f}  {rms[pilot]:8.3f}  {rms[-1]:8.3f}  {rms[index]:8.3f}"
+              f"  {frequency[index] / 1e9:6.2f}")
+    print()
+
     print(f"range_db = {result['range_db']:.4f}")
     print(f"s11_max_db = {result['s11_max_db']:.4f}")
     if not result["failures"]:
         print(f"gain_max_db = {result['gain_max_db']:.4f}")
         print(f"phase_rms_deg = {result['phase_rms_deg']:.4f}")
+        print(f"band_step_worst_ghz = {result['band_step_worst_ghz']:.2f}")
+        print(f"band_step_worst_delta_db = {result['band_step_worst_delta_db']:.1f}")
+        print(f"band_step_rms_db = {result['band_step_rms_db']:.4f}")
 
 
 def main():

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from states_post import read_states, search, evaluate
+from states_post import read_states, search, evaluate, band_step_rms
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "states_post.py"
 GRID = [17.7e9, 19.0e9, 21.2e9]
@@ -23,8 +23,26 @@ def table_gain(code1, code2):
     return 20.0 - 0.75 * below - (0.1 if below else 0.0) + 0.037 * (code2 - 31)
 
 
-def write_states(folder, gain=table_gain, phase=None, s11=None, grid=GRID, name="states.txt"):
-    """Write a states file with S21 from gain and phase, S11 at -20 dB unless given."""
+def grid_gain(code1, code2):
+    """Stage 1 steps of 4 dB and stage 2 steps of 0.5 dB, every state but the top 0.25 dB low.
+
+    Every target then picks a state exactly 0.25 dB below it, except the top target at a
+    placement of 0 dB, which picks the top state itself.
+    """
+    offset = 0.0 if (code1, code2) == (31, 31) else 0.25
+    return 20.0 - 4.0 * (31 - code1) - 0.5 * (31 - code2) - offset
+
+
+def tilted(tilts):
+    """Band offset that scales every gain's distance from 20 dB by 1 - tilt at each frequency."""
+    return lambda code1, code2, index: tilts[index] * (20.0 - grid_gain(code1, code2))
+
+
+def write_states(folder, gain=table_gain, phase=None, s11=None, grid=GRID, name="states.txt", band=None):
+    """Write a states file with S21 from gain and phase, S11 at -20 dB unless given.
+
+    band(code1, code2, index) adds dB to the gain at the frequency of that index.
+    """
     phase = phase or {}
     s11 = s11 or {}
     rows = []
@@ -32,7 +50,8 @@ def write_states(folder, gain=table_gain, phase=None, s11=None, grid=GRID, name=
         for code2 in range(32):
             for index, frequency in enumerate(grid):
                 angle = math.radians(phase.get((code1, code2), BASE_PHASE))
-                transmission = 10 ** (gain(code1, code2) / 20) * complex(math.cos(angle), math.sin(angle))
+                level = gain(code1, code2) + (band(code1, code2, index) if band else 0.0)
+                transmission = 10 ** (level / 20) * complex(math.cos(angle), math.sin(angle))
                 reflection = 10 ** (s11.get((code1, code2, index), -20.0) / 20) * complex(0.6, 0.8)
                 rows.append(f"{frequency:.10e} {code1} {code2} {transmission.real:.10e} {transmission.imag:.10e} "
                             f"{reflection.real:.10e} {reflection.imag:.10e}")
@@ -125,6 +144,77 @@ def test_failed_placement(tmp_path):
     assert "placement 4.0 dB fails" in result.stdout
     assert "gain_max_db =" not in result.stdout
     assert "phase_rms_deg =" not in result.stdout
+
+
+def ladder_rms(errors):
+    return math.sqrt(sum(error ** 2 for error in errors) / 32)
+
+
+def test_band_step_rms_by_hand():
+    # Entries k = 0 to 31 on the diagonal, odd entries 0.1 dB high at the first frequency only
+    band_gain = np.zeros((32, 32, 3))
+    for k in range(32):
+        band_gain[k, k, :] = -0.5 * k
+        band_gain[k, k, 0] += 0.1 * (k % 2)
+    rms = band_step_rms(band_gain, [(k, k) for k in range(32)])
+    assert rms == pytest.approx([math.sqrt(16 * 0.01 / 32), 0.0, 0.0], abs=1e-9)
+
+
+def test_band_step_known_figures(tmp_path):
+    # 4% tilt at 21.2 GHz: at placements from 0.5 dB every step is 0.02 dB short
+    write_states(tmp_path, gain=grid_gain, band=tilted([0.0, 0.0, 0.04]))
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    expected = ladder_rms([0.02 * k for k in range(32)])
+    assert expected == pytest.approx(0.3608, abs=1e-4)
+    assert values["band_step_rms_db"] == pytest.approx(expected, abs=1e-4)
+    assert values["band_step_worst_ghz"] == pytest.approx(21.2)
+
+    # At a placement of 0 dB entry 0 is the top state, 0.25 dB above the rest
+    frequency, s21, s11 = read_states(write_states(tmp_path, gain=grid_gain, band=tilted([0.0, 0.0, 0.04])))
+    band = dict(evaluate(frequency, s21, s11)["band"])
+    assert band[0.0][1] == pytest.approx(ladder_rms([0.0] + [-0.25] * 31), abs=1e-6)
+    assert band[0.0][2] == pytest.approx(ladder_rms([0.0] + [0.96 * -0.25 + 0.02 * k for k in range(1, 32)]), abs=1e-6)
+    assert band[2.0] == pytest.approx([0.0, 0.0, expected], abs=1e-6)
+
+
+@pytest.mark.parametrize("first, last", [(0.06, 0.03), (0.03, 0.06)])
+def test_worst_band_frequency_in_both_orders(tmp_path, first, last):
+    write_states(tmp_path, gain=grid_gain, band=tilted([first, 0.0, last]))
+    values = figures(run(tmp_path).stdout)
+    assert values["band_step_rms_db"] == pytest.approx(ladder_rms([0.03 * k for k in range(32)]), abs=1e-4)
+    assert values["band_step_worst_ghz"] == pytest.approx(17.7 if first > last else 21.2)
+
+
+@pytest.mark.parametrize("top, bottom, worst_delta", [(-1.0, 2.0, 0.0), (-0.5, 5.0, 4.0)])
+def test_worst_band_placement_in_both_orders(tmp_path, top, bottom, worst_delta):
+    # At 17.7 GHz, (31,31) moves only the placement of 0 dB and (27,24) only that of 4 dB
+    spikes = {(31, 31): top, (27, 24): bottom}
+    band = lambda code1, code2, index: spikes.get((code1, code2), 0.0) if index == 0 else 0.0
+    write_states(tmp_path, gain=grid_gain, band=band)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    rms = {0.0: ladder_rms([0.0] + [-0.25 - top] * 31), 4.0: ladder_rms([0.0] * 31 + [bottom])}
+    assert rms[0.0] != pytest.approx(rms[4.0], abs=0.1)
+    assert values["band_step_rms_db"] == pytest.approx(rms[worst_delta], abs=1e-4)
+    assert values["band_step_worst_delta_db"] == worst_delta
+    assert values["band_step_worst_ghz"] == pytest.approx(17.7)
+
+
+def test_band_edge_without_transmission(tmp_path):
+    path = write_states(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[2].split()
+    assert float(fields[0]) == pytest.approx(21.2e9)
+    fields[3:5] = ["0", "0"]
+    lines[2] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "zero transmission" in result.stderr
+    assert "band_step_rms_db" not in result.stdout
 
 
 def test_missing_file(tmp_path):
