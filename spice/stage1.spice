@@ -44,7 +44,7 @@ xcd4 gd4 vss cap_cmim w=24u l=24u
 xct3 out trim3 cap_cmim w=2.17u l=2.17u  $ 7.1 fF for 32 um
 xst3 trim3 gd3 vss vss sg13_lv_nmos w=2.56u l=0.13u  $ on resistance sets the branch loss
 xct4 out trim4 cap_cmim w=3.06u l=3.06u  $ 14 fF for 64 um
-xst4 trim4 gd4 vss vss sg13_lv_nmos w=5.12u l=0.13u
+xst4 trim4 gd4 vss vss sg13_lv_nmos w=3.58u l=0.13u  $ narrower than bit 3 scaled, flattest steps over the band
 
 * code drivers on the vcas rail, dump gate first
 xpd0 gd0 d0 vcas vcas sg13_lv_pmos w=1u l=0.13u  $ 1 um per 54 fF of gate MIM, settles to 1% in 3 ns at slow_cold

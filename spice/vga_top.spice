@@ -22,12 +22,13 @@ cw_gate1 gate1 vss 10f  $ wire load estimate
 
 * stage 1, dump to the supply
 xs1 gate1 src1 drain1 vdd vb1 vcas code1_0 code1_1 code1_2 code1_3 code1_4 vdd vss stage1
-xld1 vdd drain1 ind_q10 l=0.47n  $ tuned below the band, which keeps the stage 1 phase flat over code
+xld1 vdd drain1 ind_q10 l=0.55n  $ tuned well below the band, where the steps change least over it
 cw_drain1 drain1 vss 15f  $ wire load estimate
 
 * stage 2, dump to the supply
 xs2 drain1 drain2 vdd vb2 vcas code2_0 code2_1 code2_2 code2_3 code2_4 vdd vss stage2
-xld2 vdd drain2 ind_q10 l=0.34n  $ tuned near 20 GHz, which flattens the response over the band
+xld2 vdd drain2 ind_q10 l=0.32n  $ tuned near 20 GHz, which flattens the response over the band
+xrd2 vdd drain2 vss rppd w=1u l=0.96u  $ 320 ohm, lowers the tank Q so that the trims hold the steps over the band
 cw_drain2 drain2 vss 15f  $ wire load estimate
 
 * output buffer
