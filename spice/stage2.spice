@@ -13,8 +13,8 @@ cw_casc casc vss 8f  $ wire load estimate
 xmm out vcas casc vss sg13_lv_nmos w=108u l=0.13u ng=52  $ Wmain = 31 Wunit / 0.42, about 3.5 dB of range
 xcm vcas vss cap_cmim w=36u l=36u  $ 2 pF, 14 x its gate
 
-* Steering pairs of 1 to 16 Wunit. The total CG width is kept at its old 198 um so that
-* the cascode node stays near 0.23 V.
+* Steering pairs of 1 to 16 Wunit. The CG devices add up to 198 um, which holds the
+* cascode node near 0.23 V.
 xl0 out gl0 casc vss sg13_lv_nmos w=1.46u l=0.13u ng=1  $ 1 Wunit, steps of 0.1 dB keep the quantization small
 xd0 dump gd0 casc vss sg13_lv_nmos w=1.46u l=0.13u ng=1
 xl1 out gl1 casc vss sg13_lv_nmos w=2.92u l=0.13u ng=1  $ 2 Wunit
@@ -40,7 +40,8 @@ xcd4 gd4 vss cap_cmim w=16u l=16u
 
 * Output admittance trim of the two largest pairs, switched in while the pair dumps.
 * The narrow switches make each branch mostly a conductance, which is what the on
-* device adds at the load; a MIM alone tilted the steps over the band.
+* device adds at the load. Wider switches leave mostly the MIM and tilt the steps
+* over the band.
 xct3 out trim3 cap_cmim w=2u l=2u  $ 6 fF, the smallest MIM
 xst3 trim3 gd3 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ on resistance sets the branch loss
 xct4 out trim4 cap_cmim w=2u l=2u
