@@ -37,14 +37,22 @@ xcd3 gd3 vss cap_cmim w=17u l=17u
 xcl4 gl4 vss cap_cmim w=24u l=24u  $ 864 fF, 10 x its gate
 xcd4 gd4 vss cap_cmim w=24u l=24u
 
-* Output admittance trim of the two largest pairs. Each branch is switched in while its
-* pair dumps, standing in for the on device's drain admittance at the load (0.22 fF and
-* 8 uS per um of width), so the load tank neither detunes nor loses Q with the code.
-* Bits 0 to 2 would need MIMs below the 2 um minimum and are left out.
+* Output admittance trim of every pair. Each branch is switched in while its pair dumps,
+* standing in for the on device's drain admittance at the load, so the load tank neither
+* detunes nor loses Q with the code.
 xct3 out trim3 cap_cmim w=2.17u l=2.17u  $ 7.1 fF for 32 um
 xst3 trim3 gd3 vss vss sg13_lv_nmos w=2.56u l=0.13u  $ on resistance sets the branch loss
 xct4 out trim4 cap_cmim w=3.06u l=3.06u  $ 14 fF for 64 um
 xst4 trim4 gd4 vss vss sg13_lv_nmos w=3.58u l=0.13u  $ narrower than bit 3 scaled, flattest steps over the band
+
+* Bits 0 to 2 would need MIMs below the 2 um minimum. Their branches use the smallest MIM
+* behind a long, narrow switch, so that each is mostly the conductance its on device adds.
+xct2 out trim2 cap_cmim w=2u l=2u  $ 6 fF, the smallest MIM
+xst2 trim2 gd2 vss vss sg13_lv_nmos w=0.15u l=0.14u  $ on resistance sets the branch loss
+xct1 out trim1 cap_cmim w=2u l=2u
+xst1 trim1 gd1 vss vss sg13_lv_nmos w=0.15u l=0.28u  $ half the conductance of bit 2
+xct0 out trim0 cap_cmim w=2u l=2u
+xst0 trim0 gd0 vss vss sg13_lv_nmos w=0.15u l=0.56u  $ a quarter
 
 * code drivers on the vcas rail, dump gate first
 xpd0 gd0 d0 vcas vcas sg13_lv_pmos w=1u l=0.13u  $ 1 um per 54 fF of gate MIM, settles to 1% in 3 ns at slow_cold
