@@ -60,6 +60,24 @@ cal_tap ran past its time-out
 The cascode rail sagged at every code change
    The first whole-circuit calibration stored entry 0 at -2.88 dB against its tap at tt and -1.61 dB at fast (``make calibrate`` and ``signoff sim signoff/omesteer.toml cal_tap --corner slow,slow_cold,fast``). A scratch transient of the code walk at fast showed the cause. Each code change moves the charge of the CG gate-bypass MIMs (up to 0.7 pC for bit 4) through the drivers onto vcas, which had about 9 kohm of source impedance and 2.8 pF. vcas fell by 50 to 120 mV and took more than 50 ns to recover, so the cascode node and the gain sagged during every comparison that followed. vcas now comes from two stacked diodes at 1 mA, about 70 ohm, with 21.6 pF of MIM, so a bit-4 change sags the rail by about 35 mV and it recovers with a time constant near 1.5 ns. With this rail the clean-clone sign-off run stored entry 0 at -0.10 dB (tt), -0.13 dB (slow), -0.04 dB (slow_cold) and -0.21 dB (fast) against its tap, inside the window of -0.6 to +0.1 dB. At tt alone, ``signoff sim signoff/omesteer.toml cal_tap --corner tt`` took 68 CPU minutes, against 45 before the fix; the level set and the search covered 0.54 us of pilot. Why the run grew longer was not analysed.
 
+Steps still moved over the band
+   With the first trims, the states that an ideal comparator picks at 19 GHz were 0.27 dB (tt) to 0.36 dB (slow_cold) rms off the ladder at the band edges (states bench, ``band_step_rms_db``). Stage 2 switched 68 um of CG width at its tank with no trim, so its tank detuned with the code and its code-0 gain moved by 3 dB between 19 and 21.2 GHz. Stage 2 now has a main device of 108 um and pairs of 1.46 um per unit, which gives about 3.3 dB of range in steps of 0.06 to 0.13 dB. Bits 3 and 4 of stage 2 and every bit of stage 1 have trims, each a MIM behind a narrow switch, so that the branch is mostly the conductance that the on device adds at the load. A 317 ohm rppd across Ld2 lowers the tank Q, and Ld1 is tuned lower (0.55 nH). ``signoff sim signoff/omesteer.toml states --corner tt,slow,slow_cold,fast`` now reads 0.125 (tt), 0.140 (slow), 0.146 (slow_cold) and 0.131 dB (fast) against the row's 0.22 dB. The cost is about 5 dB of gain: G(31,31) at 19 GHz fell from 18.8 to 13.6 dB at tt and is 11.3 dB at slow.
+
+A cascode between the steering array and the tank did not help
+   A CG device with its gate on vdd between the array and Ld2 took the steering drains off the tank, but its own gm follows the code (it carries 48 to 100% of the current), so the pole at its source moved with the code and code 0 still moved by 0.3 to 0.9 dB over the band, at 3 to 7 dB less gain than the trims. On stage 1 it carried only a ninth of the current at code 0 and its pole fell near the band. Both were dropped.
+
+The stage-2 bit-3 trim made bit 3 heavier
+   The trim's loss while its pair dumps made bit 3 about 30% heavier at 19 GHz. The steps were 0.31 dB at codes 7 to 8 and 23 to 24 and -0.12 dB at 15 to 16, so the search stored entries 0.27 dB below their targets. The bit-3 pair is now 6.2 units instead of 8, which made the steps regular.
+
+Wide trim switches over-trimmed stage 1
+   With switches of 0.5 to 1.3 um on the bit-0 to bit-2 trims, the 6 fF MIM was far more than the on device's drain capacitance, and the worst band figure rose to 0.21 to 0.29 dB. Switches 0.15 um wide and 0.14 to 0.56 um long, whose on resistance dominates the branch, fixed it.
+
+Decks without XSPICE devices integrated at trtol 7
+   ngspice lowers trtol from 7 to 1 only in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so cal_tap ran at 1 and every other transient deck at 7. ``make review-integration`` compares the detector output under a -40 dBm pilot at maximum gain, averaged over 16 to 20 ns of pilot, against trapezoidal integration at reltol 1e-4 with 1 ps steps. Gear at reltol 1e-4 and trtol 7, the sign-off default of the decks without bridges, read 7.8% (tt) and 7.3% (slow_cold) of dV0 low. The figures of every setting are under the design-review runs below.
+
+Kit buffers slowed the calibration bench
+   The bench drove each code and tap pin of cal_tap through a kit buffer. Every buffer is evaluated at every time step of the 19 GHz pilot, and on a 10 ns scratch run with 18 static buffers they added a third to the CPU time. The bridges now drive the pins through 2 kohm, about the output resistance of the kit's smallest buffer, and the deck uses KLU, which gave the same detector output to 3 uV in about a tenth less time.
+
 Checks of the simulation set-up
 -------------------------------
 
