@@ -1,4 +1,4 @@
-omesteer stab: Edwards-Sinsky mu from 0.5 to 60 GHz in the four extreme states
+omesteer stab: Edwards-Sinsky mu from 0.5 to 60 GHz over 124 states
 .include ../spice/vga_top.spice
 
 * supply and ports
@@ -42,37 +42,68 @@ let vhigh = v(vdd)
 set vh = "$&vhigh"
 set least = 1e9
 set least_ghz = 0
+set least_code1 = 0
+set least_code2 = 0
 
-* states (0,0) (0,31) (31,0) (31,31)
-foreach state 0 1 2 3
-  let level1 = $vh * floor($state / 2)
-  let level2 = $vh * ($state % 2)
-  alter vc1_0 dc = level1
-  alter vc1_1 dc = level1
-  alter vc1_2 dc = level1
-  alter vc1_3 dc = level1
-  alter vc1_4 dc = level1
-  alter vc2_0 dc = level2
-  alter vc2_1 dc = level2
-  alter vc2_2 dc = level2
-  alter vc2_3 dc = level2
-  alter vc2_4 dc = level2
+* Walk 124 states: every code 1 at code 2 of 0 and 31, then codes 2 of 1 to 30 at code 1 of
+* 0 and 31, so the four corner states are run once.
+set index = 0
+while $index < 124
+  if $index < 64
+    let code1 = $index % 32
+    let code2 = 31 * floor($index / 32)
+  else
+    let code1 = 31 * floor(($index - 64) / 30)
+    let code2 = 1 + ($index - 64) % 30
+  end
+  set c1 = "$&code1"
+  set c2 = "$&code2"
+
+  * set the code bits
+  let bit = $vh * (code1 % 2)
+  alter vc1_0 dc = bit
+  let bit = $vh * (floor(code1 / 2) % 2)
+  alter vc1_1 dc = bit
+  let bit = $vh * (floor(code1 / 4) % 2)
+  alter vc1_2 dc = bit
+  let bit = $vh * (floor(code1 / 8) % 2)
+  alter vc1_3 dc = bit
+  let bit = $vh * floor(code1 / 16)
+  alter vc1_4 dc = bit
+  let bit = $vh * (code2 % 2)
+  alter vc2_0 dc = bit
+  let bit = $vh * (floor(code2 / 2) % 2)
+  alter vc2_1 dc = bit
+  let bit = $vh * (floor(code2 / 4) % 2)
+  alter vc2_2 dc = bit
+  let bit = $vh * (floor(code2 / 8) % 2)
+  alter vc2_3 dc = bit
+  let bit = $vh * floor(code2 / 16)
+  alter vc2_4 dc = bit
   sp dec 100 0.5e9 60e9
 
-  * mu of the input port
+  * Edwards-Sinsky mu
   let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1
   let s11_conj = real(s_1_1) - j(imag(s_1_1))
   let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
   let mu_state = vecmin(mu)
-  echo "state $state: least mu $&mu_state"
+  let at_ghz = vecmax((mu eq mu_state) * real(frequency)) / 1e9
+  echo "state ($c1, $c2): least mu $&mu_state at $&at_ghz GHz"
+
+  * keep the worst state
   if mu_state < $least
     set least = "$&mu_state"
-    let at_ghz = vecmax((mu eq mu_state) * real(frequency)) / 1e9
     set least_ghz = "$&at_ghz"
+    set least_code1 = $c1
+    set least_code2 = $c2
   end
   destroy
+  let next = $index + 1
+  set index = "$&next"
 end
 
+echo "least_mu_code1 = $least_code1"
+echo "least_mu_code2 = $least_code2"
 echo "least_mu_frequency_ghz = $least_ghz"
 echo "mu_min = $least"
 .endc
