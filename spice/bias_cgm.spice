@@ -7,7 +7,12 @@ xmn2 vp vn vs vss sg13_lv_nmos w=40u l=1u ng=8  $ K = 4 against xmn1
 xrs vs vss vss rppd w=1u l=7.2u  $ sets gm of xmn1 to 2(1-1/sqrt K)/Rs
 xmp1 vp vp vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ diode side of the mirror
 xmp2 vn vp vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ matched to xmp1
-xcp vp vdd cap_cmim w=10u l=10u  $ holds the loop quiet against supply steps
+
+* Tie vp to vdd for supply ripple. The gate of xmpf holds about 5 pF, half of it to vcas
+* while xmpf is in triode, so without these vp lags a 50 MHz supply tone and every mirror
+* output moves with it.
+xcp1 vp vdd cap_cmim w=60u l=60u  $ 5.4 pF each, vp follows vdd to 93% at 50 MHz
+xcp2 vp vdd cap_cmim w=60u l=60u
 
 * start-up
 xms1 vp sx vss vss sg13_lv_nmos w=1u l=0.5u  $ pulls the mirror on while vn is low
@@ -17,10 +22,13 @@ xms3 sx vn vss vss sg13_lv_nmos w=4u l=0.5u  $ overrides xms2 once the core runs
 * nMOS outputs, 100 uA into a 1 um diode each
 xmpa vb1 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8  $ 2 x xmp1
 xmda vb1 vb1 vss vss sg13_lv_nmos w=1u l=0.13u  $ 100 uA/um reference density
+xcb1 vb1 vss cap_cmim w=42u l=42u  $ 2.6 pF, a pole near 25 MHz with the 2.3 kohm diode at slow_cold
 xmpb vb2 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
+xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also sinks the ripple that the stage-2 input MIM couples back from drain1
 xmpc vbsf vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
+xcbsf vbsf vss cap_cmim w=42u l=42u  $ 2.6 pF, same filter as vb1
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
 
