@@ -7,12 +7,7 @@ xmn2 vp vn vs vss sg13_lv_nmos w=40u l=1u ng=8  $ K = 4 against xmn1
 xrs vs vss vss rppd w=1u l=7.2u  $ sets gm of xmn1 to 2(1-1/sqrt K)/Rs
 xmp1 vp vp vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ diode side of the mirror
 xmp2 vn vp vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ matched to xmp1
-
-* Tie vp to vdd for supply ripple. The gate of xmpf holds about 5 pF, half of it to vcas
-* while xmpf is in triode, so without these vp lags a 50 MHz supply tone and every mirror
-* output moves with it.
-xcp1 vp vdd cap_cmim w=60u l=60u  $ 5.4 pF each, vp follows vdd to 93% at 50 MHz
-xcp2 vp vdd cap_cmim w=60u l=60u
+xcp vp vdd cap_cmim w=10u l=10u  $ holds the loop quiet against supply steps
 
 * start-up
 xms1 vp sx vss vss sg13_lv_nmos w=1u l=0.5u  $ pulls the mirror on while vn is low
@@ -25,7 +20,7 @@ xmda vb1 vb1 vss vss sg13_lv_nmos w=1u l=0.13u  $ 100 uA/um reference density
 xcb1 vb1 vss cap_cmim w=42u l=42u  $ 2.6 pF, a pole near 25 MHz with the 2.3 kohm diode at slow_cold
 xmpb vb2 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
-xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also sinks the ripple that the stage-2 input MIM couples back from drain1
+xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also damps ripple fed back from drain1 through the stage-2 input MIM
 xmpc vbsf vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 xcbsf vbsf vss cap_cmim w=42u l=42u  $ 2.6 pF, same filter as vb1
@@ -38,7 +33,10 @@ xmde vbdet vbdet vdd vdd sg13_lv_pmos w=5u l=0.5u  $ 15 uA/um reference density
 
 * Cascode rail. Two stacked diodes at 1 mA keep the rail near 70 ohm, because every code
 * change moves up to 0.7 pC of CG gate-bypass charge through the drivers onto this rail.
-xmpf vcas vp vdd vdd sg13_lv_pmos w=400u l=1u ng=40  $ 1 mA, 20 x xmp1
+* xmpf has a short channel to keep its gate small. It sits in triode at slow_cold, so half
+* its gate charge goes to vcas, and a 1 um channel loaded vp enough that every mirror
+* output followed a 50 MHz supply tone.
+xmpf vcas vp vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23  $ 0.96 mA at tt, as the 400/1 um device gave
 xmdf vcas vcas vcas_d vss sg13_lv_nmos w=300u l=0.13u ng=60  $ 3.3 uA/um, the pair sits near 0.95 V at tt
 xmdg vcas_d vcas_d vss vss sg13_lv_nmos w=300u l=0.13u ng=60
 xcf1 vcas vss cap_cmim w=60u l=60u  $ 5.4 pF each, 21.6 pF in all: a bit-4 flip sags 35 mV
