@@ -21,11 +21,15 @@ xcb1 vb1 vss cap_cmim w=42u l=42u  $ 2.6 pF, a pole near 25 MHz with the 2.3 koh
 xmpb vb2 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also damps ripple fed back from drain1 through the stage-2 input MIM
-xmpc vbsf vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
-xcbsf vbsf vss cap_cmim w=42u l=42u  $ 2.6 pF, same filter as vb1
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
+xmpc vbsf_d vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xmdc vbsf_d vbsf_d vss vss sg13_lv_nmos w=1u l=0.13u
+xcbsf vbsf_d vss cap_cmim w=42u l=42u  $ 2.6 pF, same filter as vb1
+
+* Isolate the follower sink gate from its filter at RF. With the MIM straight on vbsf the
+* output port turned active near 21 GHz at fast (mu 0.945).
+xrsf vbsf_d vbsf vss rppd w=1u l=20u  $ 5.2 kohm, above the diode's own 2.3 kohm
 
 * pMOS output for the detector pair, 75 uA into 5 um
 xmne vbdet vn vss vss sg13_lv_nmos w=15u l=1u ng=3  $ 1.5 x xmn1
