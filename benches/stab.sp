@@ -44,6 +44,10 @@ set least = 1e9
 set least_ghz = 0
 set least_code1 = 0
 set least_code2 = 0
+set least_rf = 1e9
+set least_rf_ghz = 0
+set least_rf_code1 = 0
+set least_rf_code2 = 0
 
 * Walk 124 states: every code 1 at code 2 of 0 and 31, then codes 2 of 1 to 30 at code 1 of
 * 0 and 31, so the four corner states are run once.
@@ -88,7 +92,13 @@ while $index < 124
   let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta * s11_conj) + mag(s_1_2 * s_2_1))
   let mu_state = vecmin(mu)
   let at_ghz = vecmax((mu eq mu_state) * real(frequency)) / 1e9
-  echo "state ($c1, $c2): least mu $&mu_state at $&at_ghz GHz"
+
+  * The least mu sits at 0.5 GHz in every state, where the input MIM reflects, so the
+  * least above 2 GHz is kept as well to show the margin near the band.
+  let mu_above = mu + 1e3 * (real(frequency) lt 2e9)
+  let mu_rf = vecmin(mu_above)
+  let at_rf_ghz = vecmax((mu_above eq mu_rf) * real(frequency)) / 1e9
+  echo "state ($c1, $c2): least mu $&mu_state at $&at_ghz GHz, above 2 GHz $&mu_rf at $&at_rf_ghz GHz"
 
   * keep the worst state
   if mu_state < $least
@@ -97,11 +107,21 @@ while $index < 124
     set least_code1 = $c1
     set least_code2 = $c2
   end
+  if mu_rf < $least_rf
+    set least_rf = "$&mu_rf"
+    set least_rf_ghz = "$&at_rf_ghz"
+    set least_rf_code1 = $c1
+    set least_rf_code2 = $c2
+  end
   destroy
   let next = $index + 1
   set index = "$&next"
 end
 
+echo "rf_mu_code1 = $least_rf_code1"
+echo "rf_mu_code2 = $least_rf_code2"
+echo "rf_mu_frequency_ghz = $least_rf_ghz"
+echo "rf_mu_min = $least_rf"
 echo "least_mu_code1 = $least_code1"
 echo "least_mu_code2 = $least_code2"
 echo "least_mu_frequency_ghz = $least_ghz"
