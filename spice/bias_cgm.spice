@@ -23,13 +23,14 @@ xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also damps ripple fed back from drain1 through the stage-2 input MIM
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
-xmpc vbsf_d vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmdc vbsf_d vbsf_d vss vss sg13_lv_nmos w=1u l=0.13u
-xcbsf vbsf_d vss cap_cmim w=42u l=42u  $ 2.6 pF, same filter as vb1
 
-* Isolate the follower sink gate from its filter at RF. With the MIM straight on vbsf the
-* output port turned active near 21 GHz at fast (mu 0.945).
-xrsf vbsf_d vbsf vss rppd w=1u l=20u  $ 5.2 kohm, above the diode's own 2.3 kohm
+* Filter the follower sink mirror at its pMOS gate. A MIM on vbsf itself grounds the sink
+* gate at RF, which costs 0.15 dB of gain and turned the output port active near 21 GHz
+* at fast (mu 0.945).
+xrpf vp vpsf vss rppd w=1u l=15u  $ 3.9 kohm, short enough to keep start-up near 270 ns at slow
+xcpf vpsf vdd cap_cmim w=42u l=42u  $ 2.6 pF, holds the source-gate voltage through a 50 MHz tone
+xmpc vbsf vpsf vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pMOS output for the detector pair, 75 uA into 5 um
 xmne vbdet vn vss vss sg13_lv_nmos w=15u l=1u ng=3  $ 1.5 x xmn1
