@@ -17,12 +17,20 @@ xms3 sx vn vss vss sg13_lv_nmos w=4u l=0.5u  $ overrides xms2 once the core runs
 * nMOS outputs, 100 uA into a 1 um diode each
 xmpa vb1 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8  $ 2 x xmp1
 xmda vb1 vb1 vss vss sg13_lv_nmos w=1u l=0.13u  $ 100 uA/um reference density
+xcb1 vb1 vss cap_cmim w=42u l=42u  $ 2.6 pF, a pole near 25 MHz with the 2.3 kohm diode at slow_cold
 xmpb vb2 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
-xmpc vbsf vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
+xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also damps ripple fed back from drain1 through the stage-2 input MIM
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
+
+* Filter the follower sink mirror at its pMOS gate. A MIM on vbsf itself grounds the sink
+* gate at RF, which costs 0.15 dB of gain and turned the output port active near 21 GHz
+* at fast (mu 0.945).
+xrpf vp vpsf vss rppd w=1u l=15u  $ 3.9 kohm, short enough to keep start-up near 270 ns at slow
+xcpf vpsf vdd cap_cmim w=42u l=42u  $ 2.6 pF, holds the source-gate voltage through a 50 MHz tone
+xmpc vbsf vpsf vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pMOS output for the detector pair, 75 uA into 5 um
 xmne vbdet vn vss vss sg13_lv_nmos w=15u l=1u ng=3  $ 1.5 x xmn1
@@ -30,7 +38,10 @@ xmde vbdet vbdet vdd vdd sg13_lv_pmos w=5u l=0.5u  $ 15 uA/um reference density
 
 * Cascode rail. Two stacked diodes at 1 mA keep the rail near 70 ohm, because every code
 * change moves up to 0.7 pC of CG gate-bypass charge through the drivers onto this rail.
-xmpf vcas vp vdd vdd sg13_lv_pmos w=400u l=1u ng=40  $ 1 mA, 20 x xmp1
+* xmpf has a short channel to keep its gate small. It sits in triode at slow_cold, so half
+* its gate charge goes to vcas, and a 1 um channel loaded vp enough that every mirror
+* output followed a 50 MHz supply tone.
+xmpf vcas vp vdd vdd sg13_lv_pmos w=230u l=0.5u ng=23  $ 0.96 mA at tt, as the 400/1 um device gave
 xmdf vcas vcas vcas_d vss sg13_lv_nmos w=300u l=0.13u ng=60  $ 3.3 uA/um, the pair sits near 0.95 V at tt
 xmdg vcas_d vcas_d vss vss sg13_lv_nmos w=300u l=0.13u ng=60
 xcf1 vcas vss cap_cmim w=60u l=60u  $ 5.4 pF each, 21.6 pF in all: a bit-4 flip sags 35 mV
