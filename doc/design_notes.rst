@@ -72,6 +72,18 @@ The stage-2 bit-3 trim made bit 3 heavier
 Wide trim switches over-trimmed stage 1
    With switches of 0.5 to 1.3 um on the bit-0 to bit-2 trims, the 6 fF MIM was far more than the on device's drain capacitance, and the worst band figure rose to 0.21 to 0.29 dB. Switches 0.15 um wide and 0.14 to 0.56 um long, whose on resistance dominates the branch, fixed it.
 
+The supply tone reached the stage-2 gate
+   supply_sideband read -34.3 dBc at slow_cold. An AC run from vdd (1 V behind 0.1 ohm, scratch deck) at slow_cold showed where the 50 MHz tone goes. It reaches drain1 through Ld1 almost whole (0.99 V/V) and passes the 600 fF stage-2 input MIM, which with the 10 kohm gate resistor is a 26.5 MHz high-pass, so the stage-2 gate follows the supply at 0.85 V/V. With the gain's sensitivity to each node (25.6 dB/V at the stage-2 gate, 12.5 dB/V on vcas, 5.3 dB/V on vbsf, from scratch transients at -30 dBm), the stage-2 gate alone gives -37.5 dBc, the tank and follower supplies -49.8 dBc, vcas -52.7 dBc and vbsf -55.7 dBc, which add up to the measured figure. The vcas rail, named first as the suspect, comes fourth: its pMOS feed is in triode at slow_cold, and a passive feed with 80 mV of headroom cannot reject the supply. In bias_cgm the rail's pMOS is now 230/0.5 um instead of 400/1 um, so its gate no longer loads vp and vp follows vdd, vb1 and vb2 get MIMs of 2.6 pF and 5.4 pF, and the follower sink mirror takes its gate from vp through 3.9 kohm and 2.6 pF. That gave -35.70 dBc at slow_cold and -41.46 dBc at slow (``signoff sim signoff/omesteer.toml supply --corner slow,slow_cold``, before the stage-2 changes of the band row).
+
+The band-row changes cost the supply tone its margin
+   With the stage-2 changes of the band row and the bias changes above together, supply_sideband read -34.73 dBc at slow_cold and -40.34 dBc at slow (``signoff sim signoff/omesteer.toml supply --corner slow,slow_cold``). The stage-2 gate resistor is now 3.1 kohm instead of 10 kohm, which with the 600 fF input MIM moves the high-pass to 86 MHz, so the 50 MHz tone on drain1 reaches the gate at half strength. The same run then read -37.91 dBc at slow_cold and -40.75 dBc at slow. The noise figure at tt stayed at 4.20 dB, and the states bench at tt and slow_cold kept its figures within 0.01 dB (band row 0.131 and 0.148 dB).
+
+A large vp capacitor slowed start-up
+   10.8 pF from vp to vdd took the sideband to -35.4 dBc, but the beta multiplier then took 318 to 592 ns to start. The smaller rail pMOS fixed the vp ripple instead, and vp keeps its 150 fF.
+
+A MIM on vbsf made the output port active
+   A MIM straight on vbsf grounds the follower sink gate at RF, which changes the follower's output impedance, and mu fell to 0.945 at fast in state (31,0) at 21.3 GHz. Behind 5.2 kohm it restored mu but cost 0.16 dB of G(31,31). The filter now sits on the sink mirror's pMOS gate, which leaves vbsf, the gain and mu as they were. It slows start-up to 270 ns at the slow corners, because its capacitor pushes vp up during the ramp against the start-up circuit.
+
 Decks without XSPICE devices integrated at trtol 7
    ngspice lowers trtol from 7 to 1 only in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so cal_tap ran at 1 and every other transient deck at 7. ``make review-integration`` compares the detector output under a -40 dBm pilot at maximum gain, averaged over 16 to 20 ns of pilot, against trapezoidal integration at reltol 1e-4 with 1 ps steps. Gear at reltol 1e-4 and trtol 7, the sign-off default of the decks without bridges, read 7.8% (tt) and 7.3% (slow_cold) of dV0 low. The figures of every setting are under the design-review runs below.
 

@@ -3,7 +3,7 @@
 
 * input coupling and gate bias
 xcin in gate cap_cmim w=20u l=20u  $ 600 fF, 7 x the gate, 1.2 dB of divider loss
-xrb vb gate vss rppd w=1u l=40u  $ 10 kohm
+xrb vb gate vss rppd w=1u l=12u  $ 3.1 kohm: with the input MIM a 86 MHz high-pass, so a 50 MHz supply tone on drain1 reaches the gate at half strength
 
 * gain device
 xm1 casc gate vss vss sg13_lv_nmos w=62u l=0.13u ng=32  $ 5.0 mA, 81 uA/um with its drain at 0.23 V (mirror of vb2)
