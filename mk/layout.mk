@@ -1,0 +1,32 @@
+# Stage 1 layout, its picture and its checks
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+STAGE1_CONFIG := signoff/stage1.toml
+
+.PHONY: layout layout-picture layout-drc layout-lvs layout-extract
+
+build: layout
+
+layout: $(LAYOUT_DIR)/stage1.gds
+
+# Draw stage 1 from the kit's device generators. Old cells are removed first because
+# a stale generated subcell stops Magic's stream output.
+$(LAYOUT_DIR)/stage1.gds: layout/stage1.tcl
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/stage1.tcl > magic.log 2>&1
+	test -s $@
+
+# Picture of the drawn stage for the documents
+layout-picture: $(LAYOUT_DIR)/stage1.gds
+	$(PYTHON) layout/plot_layout.py $< doc/stage1_layout.png
+
+layout-drc: layout
+	$(SIGNOFF) run $(STAGE1_CONFIG) --only drc
+
+layout-lvs: layout
+	$(SIGNOFF) run $(STAGE1_CONFIG) --only lvs
+
+layout-extract: layout
+	$(SIGNOFF) extract $(STAGE1_CONFIG) stage1
