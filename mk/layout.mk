@@ -11,12 +11,14 @@ build: layout
 layout: $(LAYOUT_DIR)/stage1.gds
 
 # Draw stage 1 from the kit's device generators. Old cells are removed first because
-# a stale generated subcell stops Magic's stream output.
-$(LAYOUT_DIR)/stage1.gds: layout/stage1.tcl
+# a stale generated subcell stops Magic's stream output. Magic leaves the extraction
+# block out of an rppd, so it is added to the stream afterwards.
+$(LAYOUT_DIR)/stage1.gds: layout/stage1.tcl layout/mark_resistors.py
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/stage1.tcl > magic.log 2>&1
 	test -s $@
+	$(PYTHON) layout/mark_resistors.py $@
 
 # Picture of the drawn stage for the documents
 layout-picture: $(LAYOUT_DIR)/stage1.gds

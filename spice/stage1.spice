@@ -6,7 +6,6 @@ xrb vb in vss rppd w=1u l=40u  $ 10 kohm, far above the 50 ohm match
 
 * gain device
 xm1 casc in src vss sg13_lv_nmos w=72u l=0.13u ng=36  $ 5.5 mA, 76 uA/um with its drain at 0.23 V (mirror of vb1)
-cw_casc casc vss 8f  $ wire load estimate
 
 * main cascode, always on to the load
 xmm out vcas casc vss sg13_lv_nmos w=15.5u l=0.13u ng=8  $ Wmain = 31 Wunit / 8, see below
