@@ -7,6 +7,7 @@ drc off
 # Every pad drops on Metal3 to a Metal4 bus of its net in the channel below or above
 # its row. Nets with more than one bus are joined by Metal5 trunks right of the rows.
 set bus_pitch 0.8
+set load_bus_pitch 1.6
 set trunk_pitch 1.0
 set ports {in src out dump vb vcas d0 d1 d2 d3 d4 vdd vss}
 set port_at [dict create]
@@ -75,7 +76,9 @@ proc device_cell {kind params} {
 
 # A MOS device: drains and sources alternate from the left, the gate is tapped over
 # the middle at its top or bottom bar, and a pMOS ring is tapped on its left side.
-proc mos {name kind w l nf nets {gate_side up} {drain_side down}} {
+proc mos {name kind w l nf nets {sides {}}} {
+    set sides [dict merge {d down s down g up} $sides]
+    set gate_side [dict get $sides g]
     set guard [expr {$kind eq "sg13_lv_pmos"}]
     # A single long finger keeps its gate pad short, because the joining bar would
     # reach over its drain and source contacts.
@@ -100,15 +103,18 @@ proc mos {name kind w l nf nets {gate_side up} {drain_side down}} {
     set pads {}
     set pad_y [expr {$narrow ? $centre - 0.5 : $centre}]
     set landing [expr {$narrow ? "below" : "via2"}]
+    set gate_x 0
     for {set i 0} {$i <= $nf} {incr i} {
-        if {$i % 2} {
-            lappend pads [list s [expr {$first + $i * $pitch}] $pad_y down $landing]
-        } else {
-            lappend pads [list d [expr {$first + $i * $pitch}] $pad_y $drain_side $landing]
-        }
+        set term [expr {$i % 2 ? "s" : "d"}]
+        set x [expr {$first + $i * $pitch}]
+        lappend pads [list $term $x $pad_y [dict get $sides $term] $landing]
+        if {abs($x) < 0.01 && [dict get $sides $term] eq $gate_side} {set gate_x $pitch}
     }
+
+    # The gate is tapped over the middle, or one pitch aside where the middle pad
+    # leaves on the same side, on a short Metal2 extension of the bar.
     if {$gate_side eq "down"} {set gate_y [expr {-$gate_y}]}
-    lappend pads [list g 0 $gate_y $gate_side [expr {$nf == 1 ? "gate" : "via2"}]]
+    lappend pads [list g [expr {-$gate_x}] $gate_y $gate_side [expr {$nf == 1 ? "gate" : "bar"}]]
     if {$guard && $nf == 1} {
         lappend pads [list g 0 [expr {-$gate_y}] none patch]
     }
@@ -118,14 +124,19 @@ proc mos {name kind w l nf nets {gate_side up} {drain_side down}} {
     return [dict create name $name cell $cell box [dict get $geometry box] pads $pads nets $nets]
 }
 
-# A MIM: the top plate leaves on TopMetal1 below the plate, the bottom plate on a
-# Metal5 tab to the right, each down to a Metal3 landing.
-proc mim {name w nets} {
+# A MIM: the top plate leaves on TopMetal1 below or above the plate, the bottom
+# plate on a Metal5 tab to the right, each to a Metal3 landing.
+proc mim {name w nets {top_side down}} {
     lassign [device_cell cap_cmim [list w $w l $w]] cell geometry
     set half [lindex [dict get $geometry box] 2]
-    set pads [list [list c1 0 [expr {-$half - 1.6}] down top] \
-                  [list c2 [expr {$half + 1.3}] 0 down tab]]
-    set extent [list [expr {-$half}] [expr {-$half - 2.6}] [expr {$half + 1.8}] $half]
+    if {$top_side eq "down"} {
+        set pads [list [list c1 0 [expr {-$half - 1.6}] down top]]
+        set extent [list [expr {-$half}] [expr {-$half - 2.6}] [expr {$half + 1.8}] $half]
+    } else {
+        set pads [list [list c1 0 [expr {$half + 1.6}] up top]]
+        set extent [list [expr {-$half}] [expr {-$half}] [expr {$half + 1.8}] [expr {$half + 2.6}]]
+    }
+    lappend pads [list c2 [expr {$half + 1.3}] 0 down tab]
     return [dict create name $name cell $cell box $extent pads $pads nets $nets half $half]
 }
 
@@ -148,7 +159,7 @@ proc spacer {width} {
 # Gain device and gate bias
 set bias_row [list \
     [resistor xrb {r1 vb r2 in}] \
-    [mos xm1 sg13_lv_nmos 2 0.13 36 {d casc s src g in} down up]]
+    [mos xm1 sg13_lv_nmos 2 0.13 36 {d casc s src g in} {d up g down}]]
 lappend bias_row [spacer [expr {[lindex [dict get [lindex $bias_row 0] box] 2] * 2 + 1.0}]]
 
 # Steering array. Pair slots run outward from the main device, the binary ruler
@@ -169,7 +180,7 @@ set dummy [list {*}$unit {d vss s vss g vss}]
 proc steer {side bit} {
     global unit
     if {$side eq "l"} {set drain out} else {set drain dump}
-    return [mos x$side$bit {*}$unit [list d $drain s casc g g$side$bit]]
+    return [mos x$side$bit {*}$unit [list d casc s $drain g g$side$bit] {d down s up}]
 }
 set left {}
 foreach bit $slot_bits {
@@ -179,15 +190,23 @@ set right {}
 foreach bit $slot_bits {
     lappend right [steer d $bit] [steer l $bit]
 }
-set array_row [list [mos dummy_left {*}$dummy] {*}$left [steer l 0] \
-    [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas}] \
-    [steer d 0] {*}$right [mos dummy_right {*}$dummy]]
 
-# Code drivers, trim switches and trim MIMs, bit by bit
-set pmos_width {1 2 4 8 16}
-set nmos_width {0.5 1 2 4 8}
+# Output trims sit at the ends of the array, which keeps the load node on one bus
 set trim_switch {{0.15 0.56} {0.15 0.28} {0.15 0.14} {2.56 0.13} {3.58 0.13}}
 set trim_mim {2 2 2 2.17 3.06}
+proc trim {bit} {
+    global trim_switch trim_mim
+    lassign [lindex $trim_switch $bit] ws ls
+    return [list [mim xct$bit [lindex $trim_mim $bit] [list c1 out c2 trim$bit] up] [spacer 1.5] \
+        [mos xst$bit sg13_lv_nmos $ws $ls 1 [list d trim$bit g gd$bit s vss]] [spacer 1.5]]
+}
+set array_row [list {*}[trim 0] {*}[trim 1] {*}[trim 2] [mos dummy_left {*}$dummy] {*}$left \
+    [steer l 0] [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up}] [steer d 0] \
+    {*}$right [mos dummy_right {*}$dummy] [spacer 1.2] {*}[trim 3] {*}[trim 4]]
+
+# Code drivers, bit by bit
+set pmos_width {1 2 4 8 16}
+set nmos_width {0.5 1 2 4 8}
 set driver_row {}
 foreach bit {0 1 2 3 4} {
     set wp [lindex $pmos_width $bit]
@@ -196,14 +215,11 @@ foreach bit {0 1 2 3 4} {
     set nn [expr {$wn > 2 ? int($wn / 2) : 1}]
     set fp [expr {$wp / $np}]
     set fn [expr {$wn / $nn}]
-    lassign [lindex $trim_switch $bit] ws ls
     lappend driver_row \
         [mos xpd$bit sg13_lv_pmos $fp 0.13 $np [list d gd$bit g d$bit s vcas b vcas]] \
         [mos xnd$bit sg13_lv_nmos $fn 0.13 $nn [list d gd$bit g d$bit s vss]] \
         [mos xpl$bit sg13_lv_pmos $fp 0.13 $np [list d gl$bit g gd$bit s vcas b vcas]] \
-        [mos xnl$bit sg13_lv_nmos $fn 0.13 $nn [list d gl$bit g gd$bit s vss]] \
-        [mos xst$bit sg13_lv_nmos $ws $ls 1 [list d trim$bit g gd$bit s vss]] \
-        [mim xct$bit [lindex $trim_mim $bit] [list c1 out c2 trim$bit]]
+        [mos xnl$bit sg13_lv_nmos $fn 0.13 $nn [list d gl$bit g gd$bit s vss]]
 }
 
 # Gate-bypass MIMs
@@ -217,11 +233,11 @@ set large_mim_row [concat [bypass 4] [bypass 3]]
 set small_mim_row [concat [bypass 2] [list [mim xcm 12 {c1 vcas c2 vss}]] [bypass 1] [bypass 0]]
 
 set rows [list \
-    [dict create devices $bias_row gap 1.5 tap 1] \
-    [dict create devices $array_row gap 0.28 tap 1] \
-    [dict create devices $driver_row gap 1.2 tap 1] \
-    [dict create devices $large_mim_row gap 3.0 tap 0] \
-    [dict create devices $small_mim_row gap 3.0 tap 0]]
+    [dict create devices $bias_row gap 1.5 tap below] \
+    [dict create devices $array_row gap 0.28 tap below] \
+    [dict create devices $driver_row gap 1.2 tap below] \
+    [dict create devices $large_mim_row gap 3.0 tap none] \
+    [dict create devices $small_mim_row gap 3.0 tap none]]
 
 # Row widths, centred on the widest row
 set widest 0
@@ -240,7 +256,8 @@ set row_nets {}
 foreach row $rows {
     set down {}
     set up {}
-    if {[dict get $row tap]} {lappend down vss}
+    if {[dict get $row tap] eq "below"} {lappend down vss}
+    if {[dict get $row tap] eq "above"} {lappend up vss}
     foreach device [dict get $row devices] {
         foreach pad [dict get $device pads] {
             lassign $pad term px py direction
@@ -255,12 +272,20 @@ foreach row $rows {
 # Buses of each channel, the one below every row and one on top. A channel shares a
 # bus only where the row below sends a single net that the row above also takes,
 # which is how the cascode node reaches the gain device.
+proc load_last {a b} {
+    set rank {dump 1 out 2}
+    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 0}]
+    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 0}]
+    return [expr {$ra - $rb}]
+}
 set channels {}
 for {set i 0} {$i <= [llength $rows]} {incr i} {
     set lower {}
     set upper {}
     if {$i > 0} {set lower [lindex $row_nets $i-1 1]}
     if {$i < [llength $rows]} {set upper [lindex $row_nets $i 0]}
+    set lower [lreverse [lsort -command load_last $lower]]
+    set upper [lsort -command load_last $upper]
     set buses {}
     if {[llength $lower] == 1 && [lsearch $upper [lindex $lower 0]] >= 0} {
         set shared [lindex $lower 0]
@@ -285,13 +310,15 @@ set y 0
 set bus_y [dict create]
 set strips {}
 foreach buses $channels index [lsearch -all $channels *] {
+    set pitch $bus_pitch
+    if {[lsearch -index 0 $buses out] >= 0} {set pitch $load_bus_pitch}
     set k 0
     foreach bus $buses {
         lassign $bus net side
-        dict set bus_y $index,$net,$side [q [expr {$y + 1.0 + $k * $bus_pitch}]]
+        dict set bus_y $index,$net,$side [q [expr {$y + 1.0 + $k * $pitch}]]
         incr k
     }
-    set y [expr {$y + 1.0 + max(0, $k - 1) * $bus_pitch + 1.0}]
+    set y [expr {$y + 1.0 + max(0, $k - 1) * $pitch + 1.0}]
     if {$index == [llength $rows]} break
 
     set row [lindex $rows $index]
@@ -302,7 +329,7 @@ foreach buses $channels index [lsearch -all $channels *] {
         lassign [dict get $device box] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
-    set y_base [expr {$y + ([dict get $row tap] ? 2.6 : 0.5)}]
+    set y_base [expr {$y + ([dict get $row tap] eq "below" ? 2.6 : 0.5)}]
     set row_left $x
     foreach device [dict get $row devices] {
         lassign [dict get $device box] x1 y1 x2 y2
@@ -325,6 +352,10 @@ foreach buses $channels index [lsearch -all $channels *] {
             if {$direction ne "none"} {lappend strips [list $index $net $ax $ay $direction]}
             switch $landing {
                 via2 {cut via2 $ax $ay "" m3}
+                bar {
+                    rect m2 [expr {$ax - 0.2}] [expr {$ay - 0.1}] [expr {$ax + 0.2}] [expr {$ay + 0.1}]
+                    cut via2 $ax $ay "" m3
+                }
                 below {
                     rect m1 [expr {$ax - 0.13}] [expr {$ay - 0.2}] [expr {$ax + 0.13}] [expr {$ay + 0.5}]
                     rect m2 [expr {$ax - 0.145}] [expr {$ay - 0.25}] [expr {$ax + 0.145}] [expr {$ay + 0.25}]
@@ -346,8 +377,9 @@ foreach buses $channels index [lsearch -all $channels *] {
                 }
                 top {
                     set half [dict get $device half]
-                    rect m6 [expr {$origin_x - 0.82}] [expr {$ay - 0.82}] \
-                        [expr {$origin_x + 0.82}] [expr {$origin_y + min($half, 0.82)}]
+                    set reach [expr {min($half, 0.82)}]
+                    rect m6 [expr {$origin_x - 0.82}] [expr {min($ay - 0.82, $origin_y - $reach)}] \
+                        [expr {$origin_x + 0.82}] [expr {max($ay + 0.82, $origin_y + $reach)}]
                     square via5 $ax $ay 0.5
                     square m4 $ax $ay 0.2
                     cut via4 $ax $ay
@@ -367,8 +399,15 @@ foreach buses $channels index [lsearch -all $channels *] {
     set row_right $x
 
     # Tie the substrate along the row
-    if {[dict get $row tap]} {
+    set y [expr {$y_base + $height}]
+    if {[dict get $row tap] ne "none"} {
         set tap_y [expr {$y_base - 1.8}]
+        set direction down
+        if {[dict get $row tap] eq "above"} {
+            set tap_y [expr {$y_base + $height + 0.8}]
+            set direction up
+            set y [expr {$tap_y + 1.0}]
+        }
         box values [q [expr {$row_left - 2.0}]] [q $tap_y] [q $row_right] [q [expr {$tap_y + 0.3}]]
         sg13g2::subconn_draw
         set tx [q [expr {$row_left - 1.6}]]
@@ -376,9 +415,8 @@ foreach buses $channels index [lsearch -all $channels *] {
         rect m2 [expr {$tx - 0.3}] [expr {$ty - 0.145}] [expr {$tx + 0.3}] [expr {$ty + 0.145}]
         cut via1 $tx $ty m1
         cut via2 $tx $ty "" m3
-        lappend strips [list $index vss $tx $ty down]
+        lappend strips [list $index vss $tx $ty $direction]
     }
-    set y [expr {$y_base + $height}]
 }
 
 # Drop every pad to its bus
@@ -406,16 +444,18 @@ foreach strip $strips {
     }
 }
 
-# Land the drops on their buses. Drops that meet a bus from both sides closer than
-# the via spacing share one via and a Metal3 bridge.
+# Land the drops on their buses. A bus met from both sides also gets a Metal3 bar,
+# because drops from above and below can fall closer than the via spacing.
 dict for {key drops} $bus_drops {
     set yb [dict get $bus_y $key]
+    set drops [lsort -real -unique $drops]
+    if {[string match *,both $key]} {
+        rect m3 [expr {[lindex $drops 0] - 0.145}] [expr {$yb - 0.145}] \
+            [expr {[lindex $drops end] + 0.145}] [expr {$yb + 0.145}]
+    }
     set last -1e9
-    foreach x [lsort -real -unique $drops] {
-        if {$x - $last < 0.6} {
-            rect m3 [expr {$last - 0.145}] [expr {$yb - 0.145}] [expr {$x + 0.145}] [expr {$yb + 0.145}]
-            continue
-        }
+    foreach x $drops {
+        if {$x - $last < 0.5 && [string match *,both $key]} continue
         cut via3 $x $yb "" m3
         set last $x
     }
