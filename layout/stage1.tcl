@@ -90,6 +90,10 @@ proc mos {name kind w l nf nets {sides {}}} {
     # the generator puts them too close to the gate via.
     set narrow [expr {!$guard && $nf == 1 && $w <= 1}]
     if {$narrow} {lappend params viasrc 0 viadrn 0}
+
+    # Wide fingers keep short Metal2 pads, which cuts the coupling between the
+    # cascode node and the outputs.
+    if {!$narrow && $w >= 1.9} {lappend params viasrc 40 viadrn 40}
     lassign [device_cell $kind $params] cell geometry
     set gate_y 0
     foreach {label x y} [dict get $geometry labels] {
@@ -233,11 +237,11 @@ set large_mim_row [concat [bypass 4] [bypass 3]]
 set small_mim_row [concat [bypass 2] [list [mim xcm 12 {c1 vcas c2 vss}]] [bypass 1] [bypass 0]]
 
 set rows [list \
-    [dict create devices $bias_row gap 1.5 tap below] \
-    [dict create devices $array_row gap 0.28 tap below] \
-    [dict create devices $driver_row gap 1.2 tap below] \
-    [dict create devices $large_mim_row gap 3.0 tap none] \
-    [dict create devices $small_mim_row gap 3.0 tap none]]
+    [dict create devices $bias_row gap 1.5 tap below align bottom] \
+    [dict create devices $array_row gap 0.28 tap below align top] \
+    [dict create devices $driver_row gap 1.2 tap below align bottom] \
+    [dict create devices $large_mim_row gap 3.0 tap none align bottom] \
+    [dict create devices $small_mim_row gap 3.0 tap none align bottom]]
 
 # Row widths, centred on the widest row
 set widest 0
@@ -335,6 +339,9 @@ foreach buses $channels index [lsearch -all $channels *] {
         lassign [dict get $device box] x1 y1 x2 y2
         set origin_x [q [expr {$x - $x1}]]
         set origin_y [q [expr {$y_base - $y1}]]
+        if {[dict get $row align] eq "top"} {
+            set origin_y [q [expr {$y_base + $height - $y2}]]
+        }
         set x [expr {$x + $x2 - $x1 + [dict get $row gap]}]
         if {[dict get $device name] eq ""} continue
         if {[dict exists $device orient]} {
