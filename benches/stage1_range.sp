@@ -45,32 +45,35 @@ op
 let vhigh = v(vdd)
 set vh = "$&vhigh"
 
-* gain to drain1 at code 31
-alter vc1_0 dc = $vh
-alter vc1_1 dc = $vh
-alter vc1_2 dc = $vh
-alter vc1_3 dc = $vh
-alter vc1_4 dc = $vh
-ac lin 1 19e9 19e9
-let gain = db(v(drain1))
-let phase = 180 / pi * cph(v(drain1))
-set gain_high = "$&gain"
-echo "gain_31_db = $gain_high"
-echo "phase_31_deg = $&phase"
-destroy
+* gain and phase at drain1 for every code, from 31 down
+set code_list = ( 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
+foreach code $code_list
+  alter vc1_0 dc = $vh * ($code % 2)
+  alter vc1_1 dc = $vh * (floor($code / 2) % 2)
+  alter vc1_2 dc = $vh * (floor($code / 4) % 2)
+  alter vc1_3 dc = $vh * (floor($code / 8) % 2)
+  alter vc1_4 dc = $vh * (floor($code / 16) % 2)
+  ac lin 1 19e9 19e9
+  let gain = db(v(drain1))
+  let phase = 180 / pi * cph(v(drain1))
+  echo "code $code: gain $&gain dB, phase $&phase deg"
+  if $code = 31
+    set gain_high = "$&gain"
+    set phase_high = "$&phase"
+  end
+  if $code = 0
+    set gain_low = "$&gain"
+    set phase_low = "$&phase"
+  end
+  destroy
+end
 
-* and at code 0
-alter vc1_0 dc = 0
-alter vc1_1 dc = 0
-alter vc1_2 dc = 0
-alter vc1_3 dc = 0
-alter vc1_4 dc = 0
-ac lin 1 19e9 19e9
-let gain = db(v(drain1))
-let phase = 180 / pi * cph(v(drain1))
-echo "gain_0_db = $&gain"
-echo "phase_0_deg = $&phase"
-let range = $gain_high - gain
+* figures
+echo "gain_31_db = $gain_high"
+echo "gain_0_db = $gain_low"
+let turn = $phase_high - $phase_low
+echo "phase_turn_deg = $&turn"
+let range = $gain_high - $gain_low
 echo "range_db = $&range"
 .endc
 .end
