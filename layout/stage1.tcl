@@ -4,21 +4,22 @@ units microns
 snap internal
 drc off
 
-# Every pad drops on Metal3 to a Metal4 bus of its net in the channel below or above
-# its row. Nets with more than one bus are joined by Metal5 trunks right of the rows.
+# Set the routing pitches. Every pad drops on Metal3 to a Metal4 bus of its net in
+# the channel below or above its row, and nets with more than one bus are joined by
+# Metal5 trunks right of the rows.
 set bus_pitch 0.8
 set load_bus_pitch 1.6
 set trunk_pitch 1.0
 set ports {in src out dump vb vcas d0 d1 d2 d3 d4 vdd vss}
 set port_at [dict create]
 
-# Drawing helpers
-proc q {value} {
+# Define the drawing helpers
+proc grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [q $x1] [q $y1] [q $x2] [q $y2]
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
     paint $layer
 }
 
@@ -61,7 +62,7 @@ proc cell_geometry {cell} {
     return [dict create box [list $x1 $y1 $x2 $y2] labels $labels rings $rings]
 }
 
-# Make each kind of device once
+# Generate each kind of device once
 proc device_cell {kind params} {
     global cells
     set key "$kind $params"
@@ -74,12 +75,13 @@ proc device_cell {kind params} {
     return $cells($key)
 }
 
-# A MOS device: drains and sources alternate from the left, the gate is tapped over
-# the middle at its top or bottom bar, and a pMOS ring is tapped on its left side.
+# Describe a MOS device. Drains and sources alternate from the left, the gate is
+# tapped on its top or bottom bar, and a pMOS ring is tapped on its left side.
 proc mos {name kind w l nf nets {sides {}}} {
     set sides [dict merge {d down s down g up} $sides]
     set gate_side [dict get $sides g]
     set guard [expr {$kind eq "sg13_lv_pmos"}]
+
     # A single long finger keeps its gate pad short, because the joining bar would
     # reach over its drain and source contacts.
     set join [expr {$nf > 1 || $l < 0.5}]
@@ -115,8 +117,8 @@ proc mos {name kind w l nf nets {sides {}}} {
         if {abs($x) < 0.01 && [dict get $sides $term] eq $gate_side} {set gate_x $pitch}
     }
 
-    # The gate is tapped over the middle, or one pitch aside where the middle pad
-    # leaves on the same side, on a short Metal2 extension of the bar.
+    # Tap the gate over the middle, or one pitch aside on a short Metal2 extension of
+    # the bar where the middle pad leaves on the same side.
     if {$gate_side eq "down"} {set gate_y [expr {-$gate_y}]}
     lappend pads [list g [expr {-$gate_x}] $gate_y $gate_side [expr {$nf == 1 ? "gate" : "bar"}]]
     if {$guard && $nf == 1} {
@@ -128,8 +130,8 @@ proc mos {name kind w l nf nets {sides {}}} {
     return [dict create name $name cell $cell box [dict get $geometry box] pads $pads nets $nets]
 }
 
-# A MIM: the top plate leaves on TopMetal1 below or above the plate, the bottom
-# plate on a Metal5 tab to the right, each to a Metal3 landing.
+# Describe a MIM. The top plate leaves on TopMetal1 below or above the plate and
+# the bottom plate on a Metal5 tab to the right, each down to a Metal3 landing.
 proc mim {name w nets {top_side down}} {
     lassign [device_cell cap_cmim [list w $w l $w]] cell geometry
     set half [lindex [dict get $geometry box] 2]
@@ -144,7 +146,7 @@ proc mim {name w nets {top_side down}} {
     return [dict create name $name cell $cell box $extent pads $pads nets $nets half $half]
 }
 
-# The gate-bias rppd, turned to lie along its row
+# Describe the gate-bias rppd, turned to lie along its row
 proc resistor {name nets} {
     lassign [device_cell rppd {w 1 l 40 bar 0 guard 0}] cell geometry
     lassign [dict get $geometry box] x1 y1 x2 y2
@@ -156,19 +158,22 @@ proc resistor {name nets} {
         pads $pads nets $nets orient 90]
 }
 
+# Leave an empty place in a row
 proc spacer {width} {
     return [dict create name "" box [list 0 0 $width 0] pads {} nets {}]
 }
 
-# Gain device and gate bias
+# List the gain device and gate bias
 set bias_row [list \
     [resistor xrb {r1 vb r2 in}] \
     [mos xm1 sg13_lv_nmos 2 0.13 36 {d casc s src g in} {d up g down}]]
 lappend bias_row [spacer [expr {[lindex [dict get [lindex $bias_row 0] box] 2] * 2 + 1.0}]]
 
-# Steering array. Pair slots run outward from the main device, the binary ruler
-# spreading every bit over the array, and the right half mirrors the left, so
-# bits 1 to 4 are common-centroid and bit 0 flanks the main device.
+# Order the steering array. Pair slots run outward from the main device with the
+# binary ruler spreading every bit, and the right half mirrors the left, so bits 1
+# to 4 are common-centroid and bit 0 flanks the main device. Each unit has the
+# cascode node on its outer columns and its output in the middle, which leaves
+# upward, so that no output drop runs beside a cascode drop.
 set slot_bits {}
 for {set slot 1} {$slot <= 15} {incr slot} {
     set bit 4
@@ -195,7 +200,7 @@ foreach bit $slot_bits {
     lappend right [steer d $bit] [steer l $bit]
 }
 
-# Output trims sit at the ends of the array, which keeps the load node on one bus
+# Put the output trims at the ends of the array, which keeps the load on one bus
 set trim_switch {{0.15 0.56} {0.15 0.28} {0.15 0.14} {2.56 0.13} {3.58 0.13}}
 set trim_mim {2 2 2 2.17 3.06}
 proc trim {bit} {
@@ -208,7 +213,7 @@ set array_row [list {*}[trim 0] {*}[trim 1] {*}[trim 2] [mos dummy_left {*}$dumm
     [steer l 0] [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up}] [steer d 0] \
     {*}$right [mos dummy_right {*}$dummy] [spacer 1.2] {*}[trim 3] {*}[trim 4]]
 
-# Code drivers, bit by bit
+# List the code drivers bit by bit
 set pmos_width {1 2 4 8 16}
 set nmos_width {0.5 1 2 4 8}
 set driver_row {}
@@ -226,7 +231,7 @@ foreach bit {0 1 2 3 4} {
         [mos xnl$bit sg13_lv_nmos $fn 0.13 $nn [list d gl$bit g gd$bit s vss]]
 }
 
-# Gate-bypass MIMs
+# List the gate-bypass MIMs
 set bypass_mim {6 8.5 12 17 24}
 proc bypass {bit} {
     global bypass_mim
@@ -236,14 +241,16 @@ proc bypass {bit} {
 set large_mim_row [concat [bypass 4] [bypass 3]]
 set small_mim_row [concat [bypass 2] [list [mim xcm 12 {c1 vcas c2 vss}]] [bypass 1] [bypass 0]]
 
+# Stack the rows bottom up. The array is aligned to its top to keep its output
+# drops short.
 set rows [list \
-    [dict create devices $bias_row gap 1.5 tap below align bottom] \
-    [dict create devices $array_row gap 0.28 tap below align top] \
-    [dict create devices $driver_row gap 1.2 tap below align bottom] \
-    [dict create devices $large_mim_row gap 3.0 tap none align bottom] \
-    [dict create devices $small_mim_row gap 3.0 tap none align bottom]]
+    [dict create devices $bias_row gap 1.5 tap 1 align bottom] \
+    [dict create devices $array_row gap 0.28 tap 1 align top] \
+    [dict create devices $driver_row gap 1.2 tap 1 align bottom] \
+    [dict create devices $large_mim_row gap 3.0 tap 0 align bottom] \
+    [dict create devices $small_mim_row gap 3.0 tap 0 align bottom]]
 
-# Row widths, centred on the widest row
+# Centre every row on the widest
 set widest 0
 foreach row $rows {
     set width 0
@@ -255,13 +262,12 @@ foreach row $rows {
     set widest [expr {max($widest, $width)}]
 }
 
-# Nets that leave each row downward and upward
+# Collect the nets that leave each row downward and upward
 set row_nets {}
 foreach row $rows {
     set down {}
     set up {}
-    if {[dict get $row tap] eq "below"} {lappend down vss}
-    if {[dict get $row tap] eq "above"} {lappend up vss}
+    if {[dict get $row tap]} {lappend down vss}
     foreach device [dict get $row devices] {
         foreach pad [dict get $device pads] {
             lassign $pad term px py direction
@@ -273,9 +279,10 @@ foreach row $rows {
     lappend row_nets [list [lsort -unique $down] [lsort -unique $up]]
 }
 
-# Buses of each channel, the one below every row and one on top. A channel shares a
-# bus only where the row below sends a single net that the row above also takes,
-# which is how the cascode node reaches the gain device.
+# Assign the buses of each channel, one channel below every row and one on top.
+# Output buses lie nearest their row. A channel shares a bus only where the row
+# below sends a single net that the row above also takes, which is how the cascode
+# node reaches the gain device.
 proc load_last {a b} {
     set rank {dump 1 out 2}
     set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 0}]
@@ -304,7 +311,7 @@ for {set i 0} {$i <= [llength $rows]} {incr i} {
     lappend channels $buses
 }
 
-# Load the top cell
+# Start the top cell
 load stage1
 select top cell
 erase
@@ -319,7 +326,7 @@ foreach buses $channels index [lsearch -all $channels *] {
     set k 0
     foreach bus $buses {
         lassign $bus net side
-        dict set bus_y $index,$net,$side [q [expr {$y + 1.0 + $k * $pitch}]]
+        dict set bus_y $index,$net,$side [grid [expr {$y + 1.0 + $k * $pitch}]]
         incr k
     }
     set y [expr {$y + 1.0 + max(0, $k - 1) * $pitch + 1.0}]
@@ -333,14 +340,14 @@ foreach buses $channels index [lsearch -all $channels *] {
         lassign [dict get $device box] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
-    set y_base [expr {$y + ([dict get $row tap] eq "below" ? 2.6 : 0.5)}]
+    set y_base [expr {$y + ([dict get $row tap] ? 2.6 : 0.5)}]
     set row_left $x
     foreach device [dict get $row devices] {
         lassign [dict get $device box] x1 y1 x2 y2
-        set origin_x [q [expr {$x - $x1}]]
-        set origin_y [q [expr {$y_base - $y1}]]
+        set origin_x [grid [expr {$x - $x1}]]
+        set origin_y [grid [expr {$y_base - $y1}]]
         if {[dict get $row align] eq "top"} {
-            set origin_y [q [expr {$y_base + $height - $y2}]]
+            set origin_y [grid [expr {$y_base + $height - $y2}]]
         }
         set x [expr {$x + $x2 - $x1 + [dict get $row gap]}]
         if {[dict get $device name] eq ""} continue
@@ -350,12 +357,11 @@ foreach buses $channels index [lsearch -all $channels *] {
             getcell [dict get $device cell] child 0 0 parent $origin_x $origin_y
         }
         identify [dict get $device name]
-        puts "placed [dict get $device name] at $origin_x $origin_y"
         foreach pad [dict get $device pads] {
             lassign $pad term px py direction landing
             set net [dict get [dict get $device nets] $term]
-            set ax [q [expr {$origin_x + $px}]]
-            set ay [q [expr {$origin_y + $py}]]
+            set ax [grid [expr {$origin_x + $px}]]
+            set ay [grid [expr {$origin_y + $py}]]
             if {$direction ne "none"} {lappend strips [list $index $net $ax $ay $direction]}
             switch $landing {
                 via2 {cut via2 $ax $ay "" m3}
@@ -404,25 +410,20 @@ foreach buses $channels index [lsearch -all $channels *] {
         }
     }
     set row_right $x
+    set y [expr {$y_base + $height}]
+    puts "row $index: [llength [dict get $row devices]] places from x = [grid $row_left] to [grid $row_right]"
 
     # Tie the substrate along the row
-    set y [expr {$y_base + $height}]
-    if {[dict get $row tap] ne "none"} {
+    if {[dict get $row tap]} {
         set tap_y [expr {$y_base - 1.8}]
-        set direction down
-        if {[dict get $row tap] eq "above"} {
-            set tap_y [expr {$y_base + $height + 0.8}]
-            set direction up
-            set y [expr {$tap_y + 1.0}]
-        }
-        box values [q [expr {$row_left - 2.0}]] [q $tap_y] [q $row_right] [q [expr {$tap_y + 0.3}]]
+        box values [grid [expr {$row_left - 2.0}]] [grid $tap_y] [grid $row_right] [grid [expr {$tap_y + 0.3}]]
         sg13g2::subconn_draw
-        set tx [q [expr {$row_left - 1.6}]]
-        set ty [q [expr {$tap_y + 0.15}]]
+        set tx [grid [expr {$row_left - 1.6}]]
+        set ty [grid [expr {$tap_y + 0.15}]]
         rect m2 [expr {$tx - 0.3}] [expr {$ty - 0.145}] [expr {$tx + 0.3}] [expr {$ty + 0.145}]
         cut via1 $tx $ty m1
         cut via2 $tx $ty "" m3
-        lappend strips [list $index vss $tx $ty $direction]
+        lappend strips [list $index vss $tx $ty down]
     }
 }
 
@@ -468,7 +469,7 @@ dict for {key drops} $bus_drops {
     }
 }
 
-# Trunks for nets with more than one bus, right of everything
+# Place a trunk for every net with more than one bus, right of everything
 set right_edge -1e9
 dict for {key span} $bus_span {
     set right_edge [expr {max($right_edge, [lindex $span 1])}]
@@ -481,12 +482,12 @@ set trunk_x [dict create]
 set next_trunk [expr {$right_edge + 2.0}]
 dict for {net count} $bus_count {
     if {$count > 1} {
-        dict set trunk_x $net [q $next_trunk]
+        dict set trunk_x $net [grid $next_trunk]
         set next_trunk [expr {$next_trunk + $trunk_pitch}]
     }
 }
 
-# Draw buses and trunks
+# Draw the buses and trunks
 set trunk_span [dict create]
 dict for {key span} $bus_span {
     lassign [split $key ,] index net
@@ -515,7 +516,7 @@ dict for {net span} $trunk_span {
     rect m5 [expr {$tx - 0.2}] [expr {$bottom - 0.2}] [expr {$tx + 0.2}] [expr {$top + 0.2}]
 }
 
-# Supply pin with no device on it
+# Draw the supply pin, which no device uses
 set vdd_x [expr {$next_trunk + 1.0}]
 rect m4 $vdd_x 1.0 [expr {$vdd_x + 1.0}] 2.0
 dict set port_at vdd [list [expr {$vdd_x + 0.5}] 1.5]
@@ -524,7 +525,7 @@ dict set port_at vdd [list [expr {$vdd_x + 0.5}] 1.5]
 set index 1
 foreach net $ports {
     lassign [dict get $port_at $net] px py
-    box values [q $px] [q $py] [q $px] [q $py]
+    box values [grid $px] [grid $py] [grid $px] [grid $py]
     label $net FreeSans 0.3 0 0 0 c metal4
     port make $index
     port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
@@ -532,6 +533,7 @@ foreach net $ports {
 }
 
 # Write the cell and its stream
+puts "writing stage1.mag and stage1.gds"
 select top cell
 save stage1
 gds write stage1.gds
