@@ -209,9 +209,13 @@ proc trim {bit} {
     return [list [mim xct$bit [lindex $trim_mim $bit] [list c1 out c2 trim$bit] up] [spacer 1.5] \
         [mos xst$bit sg13_lv_nmos $ws $ls 1 [list d trim$bit g gd$bit s vss]] [spacer 1.5]]
 }
+
+# Draw the main device with 1.94 um fingers, the nearest to 15.5 um over eight on the
+# 5 nm grid, so it is 0.13% wide of the schematic.
+set main [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up}]
 set array_row [list {*}[trim 0] {*}[trim 1] {*}[trim 2] [mos dummy_left {*}$dummy] {*}$left \
-    [steer l 0] [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up}] [steer d 0] \
-    {*}$right [mos dummy_right {*}$dummy] [spacer 1.2] {*}[trim 3] {*}[trim 4]]
+    [steer l 0] $main [steer d 0] {*}$right [mos dummy_right {*}$dummy] [spacer 1.2] \
+    {*}[trim 3] {*}[trim 4]]
 
 # List the code drivers bit by bit
 set pmos_width {1 2 4 8 16}
