@@ -77,7 +77,7 @@ proc device_cell {kind params} {
 
 # Describe a MOS device. Drains and sources alternate from the left, the gate is
 # tapped on its top or bottom bar, and a pMOS ring is tapped on its left side.
-proc mos {name kind w l nf nets {sides {}}} {
+proc mos {name kind w l nf nets {sides {}} {sparse 0}} {
     set sides [dict merge {d down s down g up} $sides]
     set gate_side [dict get $sides g]
     set guard [expr {$kind eq "sg13_lv_pmos"}]
@@ -93,9 +93,10 @@ proc mos {name kind w l nf nets {sides {}}} {
     set narrow [expr {!$guard && $nf == 1 && $w <= 1}]
     if {$narrow} {lappend params viasrc 0 viadrn 0}
 
-    # Wide fingers keep short Metal2 pads, which cuts the coupling between the
-    # cascode node and the outputs.
-    if {!$narrow && $w >= 1.9} {lappend params viasrc 40 viadrn 40}
+    # Contact the common-gate fingers over half their width with short Metal2 pads,
+    # which halves the coupling from the cascode node to the outputs. The salicided
+    # diffusion adds only a few ohms a finger.
+    if {$sparse} {lappend params viasrc 40 viadrn 40 diffcov 50}
     lassign [device_cell $kind $params] cell geometry
     set gate_y 0
     foreach {label x y} [dict get $geometry labels] {
@@ -109,11 +110,17 @@ proc mos {name kind w l nf nets {sides {}}} {
     set pads {}
     set pad_y [expr {$narrow ? $centre - 0.5 : $centre}]
     set landing [expr {$narrow ? "below" : "via2"}]
+
+    # Stagger the landings of short pads, those leaving upward above those leaving
+    # downward, so that neighbouring landings do not face each other.
+    set stagger [expr {$sparse ? 0.2 : 0}]
     set gate_x 0
     for {set i 0} {$i <= $nf} {incr i} {
         set term [expr {$i % 2 ? "s" : "d"}]
         set x [expr {$first + $i * $pitch}]
-        lappend pads [list $term $x $pad_y [dict get $sides $term] $landing]
+        set side [dict get $sides $term]
+        set y [expr {$pad_y + ($side eq "up" ? $stagger : -$stagger)}]
+        lappend pads [list $term $x $y $side $landing]
         if {abs($x) < 0.01 && [dict get $sides $term] eq $gate_side} {set gate_x $pitch}
     }
 
@@ -189,7 +196,7 @@ set dummy [list {*}$unit {d vss s vss g vss}]
 proc steer {side bit} {
     global unit
     if {$side eq "l"} {set drain out} else {set drain dump}
-    return [mos x$side$bit {*}$unit [list d casc s $drain g g$side$bit] {d down s up}]
+    return [mos x$side$bit {*}$unit [list d casc s $drain g g$side$bit] {d down s up} 1]
 }
 set left {}
 foreach bit $slot_bits {
@@ -212,7 +219,7 @@ proc trim {bit} {
 
 # Draw the main device with 1.94 um fingers, the nearest to 15.5 um over eight on the
 # 5 nm grid, so it is 0.13% wide of the schematic.
-set main [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up}]
+set main [mos xmm sg13_lv_nmos 1.94 0.13 8 {d out s casc g vcas} {d up} 1]
 set array_row [list {*}[trim 0] {*}[trim 1] {*}[trim 2] [mos dummy_left {*}$dummy] {*}$left \
     [steer l 0] $main [steer d 0] {*}$right [mos dummy_right {*}$dummy] [spacer 1.2] \
     {*}[trim 3] {*}[trim 4]]
