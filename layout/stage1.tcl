@@ -8,7 +8,7 @@ drc off
 # the channel below or above its row, and nets with more than one bus are joined by
 # Metal5 trunks right of the rows.
 set bus_pitch 0.8
-set load_bus_pitch 1.6
+set load_bus_gap 3.0
 set trunk_pitch 1.0
 set ports {in src out dump vb vcas d0 d1 d2 d3 d4 vdd vss}
 set port_at [dict create]
@@ -333,14 +333,14 @@ set bus_y [dict create]
 set strips {}
 foreach buses $channels index [lsearch -all $channels *] {
     set pitch $bus_pitch
-    if {[lsearch -index 0 $buses out] >= 0} {set pitch $load_bus_pitch}
-    set k 0
+    set margin 1.0
+    set track_y [expr {$y + $margin}]
     foreach bus $buses {
         lassign $bus net side
-        dict set bus_y $index,$net,$side [grid [expr {$y + 1.0 + $k * $pitch}]]
-        incr k
+        dict set bus_y $index,$net,$side [grid $track_y]
+        set track_y [expr {$track_y + ($net eq "out" ? $load_bus_gap : $pitch)}]
     }
-    set y [expr {$y + 1.0 + max(0, $k - 1) * $pitch + 1.0}]
+    set y [expr {$track_y - $pitch + $margin}]
     if {$index == [llength $rows]} break
 
     set row [lindex $rows $index]
