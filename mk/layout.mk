@@ -20,10 +20,11 @@ $(LAYOUT_DIR)/stage1.gds: layout/stage1.tcl layout/mark_resistors.py
 	test -s $@
 	$(PYTHON) layout/mark_resistors.py $@
 
-# Picture of the drawn stage for the documents
+# Render the drawn stage for the documents
 layout-picture: $(LAYOUT_DIR)/stage1.gds
 	$(PYTHON) layout/plot_layout.py $< doc/stage1_layout.png
 
+# Check the drawn stage alone, or extract it in seconds while drawing
 layout-drc: layout
 	$(SIGNOFF) run $(STAGE1_CONFIG) --only drc
 
