@@ -90,6 +90,21 @@ Decks without XSPICE devices integrated at trtol 7
 Kit buffers slowed the calibration bench
    The bench drove each code and tap pin of cal_tap through a kit buffer. Every buffer is evaluated at every time step of the 19 GHz pilot, and on a 10 ns scratch run with 18 static buffers they added a third to the CPU time. The bridges now drive the pins through 2 kohm, about the output resistance of the kit's smallest buffer, and the deck uses KLU, which gave the same detector output to 3 uV in about a tenth less time.
 
+Generated vias broke DRC on narrow devices
+   On nMOS of 0.15 to 1 um the kit's generator puts the source and drain vias too close to the gate via (M1.d, M2.d, M1.b, V1.b, M3.b). The layout script turns those vias off and draws them below the channel, and small gate pads get a Metal2 patch. pMOS drawn without their bottom gate contact failed pSD.i, so they keep both. Long single fingers (xst0, l = 0.56 um) take conn_gates 0, because the gate bar reached over the contacts.
+
+Drops onto the shared cascode bus broke M3.b and V3.b
+   The cascode bus is shared by the CG sources above and the xm1 drains below, and drops from both sides fell closer than the via spacing. The bus now has a continuous Metal3 bar and vias are skipped on that bar only. An earlier skip rule had left the dummies' drains open in LVS.
+
+LVS found no resistor
+   Magic writes rppd without its extraction block (111/0), so LVS saw no device. layout/mark_resistors.py adds the block over the rppd implant after the stream is written. LVS also refused the wire estimate cw_casc as an ideal element, so the stage-1 schematic no longer has it.
+
+The first stage-1 layout lost 6 dB of range to wiring
+   The first drawing extracted to 12.7 dB of coarse range and -6.7 dB of gain at code 31. The output net carried 229 fF and the cascode node 255 fF of wiring, 98 fF of it from the cascode node to the output, which feeds current past the steering and turned the phase by 35 degrees from code 31 to code 0. Adding 33 fF from casc to out in the schematic reproduced it. Outputs now leave the array upward to the bus nearest their row, the trims sit at the array ends, and the CG fingers are contacted over half their width with staggered landings. The coupling is now 19 fF, the output carries 52 fF, the cascode node 105 fF and the dump 67 fF, and ``signoff run signoff/stage1.toml`` reads 18.40 to 18.47 dB of coarse range on the extracted layout at the four corners. Most of what is left comes from the generated contact columns of the 2 um fingers.
+
+The drawn stage 1 detunes Ld1 in the whole circuit
+   The 52 fF on the stage-1 output is far above the 15 fF wire estimate at drain1, so the Ld1 tank tunes lower and G(31,31) falls by about 6 dB. The states bench with the drawn stage 1 (a scratch copy of the sign-off configuration with stage 1's layout) read gain_max_db 3.82 dB at tt and 1.16 dB at slow against 4, with phase 5.8 to 6.3 degrees rms and band_step_rms 0.151 and 0.171 dB. Ld1 of 0.40 nH brought gain_max_db back to 7.21 (tt) and 4.55 dB (slow), but band_step_rms then read 0.230 dB at slow. The whole-circuit benches therefore still simulate the stage-1 schematic, and retuning the stage for its drawn parasitics is open.
+
 Checks of the simulation set-up
 -------------------------------
 
