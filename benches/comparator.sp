@@ -1,17 +1,17 @@
-* omesteer comparator: input-referred offset and kickback left at the decision
+* omesteer comparator: offset referred to the detector, tap 0 and tap 7
 .include ../spice/ind_q10.spice
 .include ../spice/bias_cgm.spice
 .include ../spice/power_det.spice
 .include ../spice/ref_ladder.spice
 .include ../spice/strongarm.spice
 .include sg13g2_stdcell.spice
-.param iinj=15u
+.param lref=18u
 
 * supply and bias
 vdd vdd 0 {vdd}
 xbias vb1 vb2 vcas vbsf vbdrv vbdet vdd 0 bias_cgm
 
-* quiet detector and the ladder on tap 0, so that both inputs see their own networks
+* quiet detector and the ladder, so that both inputs see their own networks
 rload rf_out 0 25
 xdet rf_out ldet det rep vbdrv vbdet vdd 0 power_det
 xldet vdd ldet ind_q10 l=1.1n
@@ -25,13 +25,13 @@ vs5 s5 0 0
 vs6 s6 0 0
 vs7 s7 0 0
 
-* lift det to the tap-0 level with a bench current: through R2 and RL it balances
-* the same current through the string, and a current source leaves the network as it is
-idet 0 det {iinj}
+* Lift det toward the tap with a bench current. Through R2 and RL it stands in for the
+* rectified current, and a current source leaves the detector network as it is.
+idet 0 det dc 0
+irdet 0 det pwl(0 0 20n 0 148n 3u 276n 0)
 
-* ladder current: ramp up by 8 uA over 100 clocks, then down over 100 clocks
-ilref 0 lref dc 11u
-iramp 0 lref pwl(0 0 20n 0 420n 8u 820n 0)
+* ladder reference: a bench current source with 10 Mohm and 0.1 pF of its own
+ilref 0 lref {lref}
 rlref lref 0 10meg
 clref lref 0 0.1p
 
@@ -42,49 +42,104 @@ xload above_buf above vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(det) v(tap) v(above) v(clk)
+save v(det) v(tap) v(above) v(rep) v(vdd)
 
-* static difference det - tap with the clock stopped, at both ends of the ramp
+* quiet levels with the clock stopped, tap 0 selected
 op
-let diff = v(det) - v(tap)
-set d_lo = "$&diff"
-alter ilref dc = 19u
+let dv0 = v(tap) - v(det)
+let vsel = v(vdd)
+let ref_dc = @ilref[dc]
+set dv0 = "$&dv0"
+set vsel = "$&vsel"
+set ref_dc = "$&ref_dc"
+alter ilref dc = 0
 op
-let diff = v(det) - v(tap)
-set d_hi = "$&diff"
-alter ilref dc = 11u
+let imbalance = v(rep) - v(det)
+set imbalance = "$&imbalance"
+alter ilref dc = $ref_dc
+destroy all
 
-tran 10p 820n 0 50p
-let d_lo = $d_lo
-let d_hi = $d_hi
-let slope = (d_hi - d_lo)/8u
-let vdiff = v(det) - v(tap)
+* Centre the ramp on the trip of each tap. Ops at two bench currents give the static
+* difference det - tap, which is linear in the current because the comparator draws none.
+foreach tapnum 0 7
+  if $tapnum = 0
+    alter vs0 dc = $vsel
+    alter vs7 dc = 0
+  else
+    alter vs0 dc = 0
+    alter vs7 dc = $vsel
+  end
+  alter idet dc = 0
+  op
+  let d_zero = v(det) - v(tap)
+  set d_zero = "$&d_zero"
+  alter idet dc = 15u
+  op
+  let d_inj = v(det) - v(tap)
+  let d_zero = $d_zero
+  let slope = (d_inj - d_zero)/15u
+  let i_base = -d_zero/slope - 1.5u
+  set slope = "$&slope"
+  set i_base = "$&i_base"
+  alter idet dc = $i_base
+  echo "tap $tapnum: ramp of 3 uA from $i_base A"
 
-* trip points: above falls on the way up and rises on the way down
-meas tran t_fall when v(above)=0.6 fall=1 from=24n
-meas tran t_rise when v(above)=0.6 rise=1 from=424n
-let e_fall = floor((t_fall - 20.025n)/4n)*4n + 20.025n
-let e_rise = floor((t_rise - 20.025n)/4n)*4n + 20.025n
-let i_fall = 8u*(e_fall - 20n)/400n
-let i_rise = 8u - 8u*(e_rise - 420n)/400n
-let off_fall = d_lo + slope*i_fall
-let off_rise = d_lo + slope*i_rise
-let offset_mv = 1e3*(off_fall + off_rise)/2
-let hysteresis_mv = 1e3*(off_rise - off_fall)
+  tran 10p 276n 0 50p
+  let ramp = 3u
+  let d_zero = $d_zero
+  let slope = $slope
+  let i_base = $i_base
+  let vdiff = v(det) - v(tap)
 
-* kickback left just before a decision edge, against the static difference there
-meas tran k_hi find vdiff at=59.98n
-meas tran k_lo find vdiff at=379.98n
-let s_hi = d_lo + slope*8u*39.98n/400n
-let s_lo = d_lo + slope*8u*359.98n/400n
-let kick_hi_mv = 1e3*(k_hi - s_hi)
-let kick_lo_mv = 1e3*(k_lo - s_lo)
-let static_mv = 1e3*(d_lo + slope*4u)
+  * trip edges: above rises on the way up and falls on the way down
+  meas tran t_rise when v(above)=0.6 rise=1 from=24n
+  meas tran t_fall when v(above)=0.6 fall=1 from=152n
+  let e_rise = floor((t_rise - 20.025n)/4n)*4n + 20.025n
+  let e_fall = floor((t_fall - 20.025n)/4n)*4n + 20.025n
+  let i_rise = i_base + ramp*(e_rise - 20n)/128n
+  let i_fall = i_base + ramp - ramp*(e_fall - 148n)/128n
+  let off_rise = d_zero + slope*i_rise
+  let off_fall = d_zero + slope*i_fall
+  let offset = (off_rise + off_fall)/2
+  let imbalance = $imbalance
+  let dv0 = $dv0
+  let offset_pct = 100*(offset + imbalance)/dv0
 
-echo "static_mv = $&static_mv"
-echo "offset_mv = $&offset_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
-echo "kick_hi_mv = $&kick_hi_mv"
-echo "kick_lo_mv = $&kick_lo_mv"
+  * kickback left 20 ps before a decision, 8 clocks from either end of the ramp
+  meas tran k_lo find vdiff at=51.98n
+  meas tran k_hi find vdiff at=179.98n
+  let s_lo = d_zero + slope*(i_base + ramp*31.98n/128n)
+  let s_hi = d_zero + slope*(i_base + ramp - ramp*31.98n/128n)
+
+  * figures of this tap
+  let offset_mv = 1e3*offset
+  let hysteresis_mv = 1e3*(off_fall - off_rise)
+  let kick_hi_mv = 1e3*(k_hi - s_hi)
+  let kick_lo_mv = 1e3*(k_lo - s_lo)
+  if $tapnum = 0
+    let static_mv = 1e3*(d_zero + slope*15u)
+    echo "static_mv = $&static_mv"
+    echo "offset_mv = $&offset_mv"
+    echo "hysteresis_mv = $&hysteresis_mv"
+    echo "kick_hi_mv = $&kick_hi_mv"
+    echo "kick_lo_mv = $&kick_lo_mv"
+    echo "offset_tap0_pct = $&offset_pct"
+  else
+    echo "offset_tap7_mv = $&offset_mv"
+    echo "hysteresis_tap7_mv = $&hysteresis_mv"
+    echo "kick_hi_tap7_mv = $&kick_hi_mv"
+    echo "kick_lo_tap7_mv = $&kick_lo_mv"
+    echo "offset_tap7_pct = $&offset_pct"
+  end
+  destroy all
+end
+
+* quiet levels of this run
+let dv0 = $dv0
+let imbalance = $imbalance
+let dv0_mv = 1e3*dv0
+let imbalance_mv = 1e3*imbalance
+echo "dv0_mv = $&dv0_mv"
+echo "imbalance_mv = $&imbalance_mv"
 .endc
 .end
