@@ -1,14 +1,18 @@
 * Calibration reference ladder
 .subckt ref_ladder top lref tap s0 s1 s2 s3 s4 s5 s6 s7 vdd vss
 
-* string from the replica output, lref enters at tap 0
+* string from the replica output, lref enters below tap 0
 xrs6 top n6 vss rppd w=2u l=3.849u  $ 532.4 ohm, 0.122 RL of 4.36 kohm with the replica output resistance
 xrs5 n6 n5 vss rppd w=2u l=4.351u  $ 597.3 ohm
 xrs4 n5 n4 vss rppd w=2u l=4.915u  $ 670.2 ohm
 xrs3 n4 n3 vss rppd w=2u l=5.548u  $ 752.0 ohm
 xrs2 n3 n2 vss rppd w=2u l=6.258u  $ 843.7 ohm
 xrs1 n2 n1 vss rppd w=2u l=7.055u  $ 946.7 ohm
-xrs0 n1 lref vss rppd w=2u l=7.949u  $ 1062.2 ohm, tap 0 is 1.239 RL from the top
+xrs0 n1 n0 vss rppd w=2u l=7.949u  $ 1062.2 ohm, tap 0 is 1.239 RL from the top
+
+* Feed lref through a common-gate pMOS. It keeps the reference pin and whatever hangs
+* on it off tap 0, so tap 0 recovers from kickback like every other tap.
+xmcl n0 vss lref vdd sg13_lv_pmos w=1u l=0.5u  $ small drain, so n0 loads the tap no more than the other string nodes
 cw_lref lref vss 5f  $ wire load estimate
 
 * pads so that every tap sees 1.239 RL to the top, as the detector output does
@@ -28,9 +32,9 @@ xm4 p4 s4 tap vss sg13_lv_nmos w=2u l=0.13u
 xm3 p3 s3 tap vss sg13_lv_nmos w=2u l=0.13u
 xm2 p2 s2 tap vss sg13_lv_nmos w=2u l=0.13u
 xm1 p1 s1 tap vss sg13_lv_nmos w=2u l=0.13u
-xm0 lref s0 tap vss sg13_lv_nmos w=2u l=0.13u
+xm0 n0 s0 tap vss sg13_lv_nmos w=2u l=0.13u
 
 * comparator-side filter, equal to the detector output
-xc2 tap vss cap_cmim w=10u l=10u  $ 150 fF
+xc2 tap vss cap_cmim w=11.5u l=11.5u  $ 200 fF
 cw_tap tap vss 5f  $ wire load estimate
 .ends ref_ladder
