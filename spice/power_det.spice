@@ -3,7 +3,9 @@
 
 * driver input coupling and gate bias
 xcin in gd cap_cmim w=13u l=13u  $ 250 fF, 5x the driver gate
-xrg vbdrv gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
+xrgf vbdrv gdb vss rppd w=0.5u l=10u  $ 5.2 kohm into the hold MIM
+xcgb gdb vss cap_cmim w=20u l=20u  $ 600 fF
+xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
@@ -11,21 +13,21 @@ xmd1 nc gd vss vss sg13_lv_nmos w=30u l=0.13u ng=10  $ 3.0 mA at 100 uA/um from 
 xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 75 uA/um keeps the driver out of triode at 1.14 V
 cw_ld ld vss 10f  $ wire load estimate
 
-* pair gate bias near threshold, taken from vbdrv because the vbdet density is far above the square-law point
-xmb vbp vbdrv vss vss sg13_lv_nmos w=0.3u l=2u  $ 8.6 uA
-xpb1 vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u  $ four pair units at 0.85 uA/um, the pair runs at 1.4 uA/um with its larger VSD
-xpb2 vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xpb3 vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xpb4 vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xcb vbp vdd cap_cmim w=20u l=20u  $ 600 fF holds the bias against RF leaking through the gate resistors
+* Hold the gate bias of the detector and of the replica on separate MIMs, each fed from
+* vbdet through its own resistor. With the pilot on, the detector gate network then leaks
+* no RF onto a diode or onto the replica, which used to shift both with the pilot history.
+xrbdf vbdet vbd vss rppd w=0.5u l=10u  $ 5.2 kohm
+xcbd vbd vdd cap_cmim w=20u l=20u  $ 600 fF
+xrbrf vbdet vbr vss rppd w=0.5u l=10u  $ 5.2 kohm, equal to the detector side
+xcbr vbr vdd cap_cmim w=20u l=20u  $ 600 fF
 
 * detector gate, RF from the driver
 xcc ld gdet cap_cmim w=14u l=14u  $ 290 fF, 14x the pair gate
-xrbd vbp gdet vss rppd w=0.5u l=40u  $ 21 kohm, light load on the tank
+xrbd vbd gdet vss rppd w=0.5u l=40u  $ 21 kohm, light load on the tank
 
 * replica gate, quiet, same network
 xcr vdd grep cap_cmim w=14u l=14u  $ matches the detector gate network
-xrbr vbp grep vss rppd w=0.5u l=40u  $ matches the detector gate resistor
+xrbr vbr grep vss rppd w=0.5u l=40u  $ matches the detector gate resistor
 
 * detector and replica devices, split to average the channel-length mismatch
 xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 29 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
@@ -54,6 +56,6 @@ xc1r rep vss cap_cmim w=8.2u l=8.2u  $ 100 fF
 * second pole, matched to the tap path of the ladder
 xr2 dd dm vss rppd w=2u l=41.552u  $ 1.239 RL, equal to every tap path of the ladder
 xmsw dm vdd det vss sg13_lv_nmos w=2u l=0.13u  $ always on, copies the tap switch
-xc2 det vss cap_cmim w=10u l=10u  $ 150 fF
+xc2 det vss cap_cmim w=11.5u l=11.5u  $ 200 fF, sets the kickback left at the decision equal on both comparator inputs
 cw_det det vss 5f  $ wire load estimate
 .ends power_det
