@@ -24,12 +24,10 @@ xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
 
-* detector pair gate bias near threshold, four units of the pair device
-xmne vbdet vn vss vss sg13_lv_nmos w=1.7u l=1u  $ 8.5 uA, 0.17 x xmn1
-xmde1 vbdet vbdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u  $ 0.85 uA/um, the pair runs near 1.4 uA/um with its larger VSD
-xmde2 vbdet vbdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xmde3 vbdet vbdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xmde4 vbdet vbdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+* Detector pair gate bias near threshold, ten times the pair density. The pair gates pull
+* DC under a strong pilot, and a stiff vbdet keeps that off the replica gate.
+xmne vbdet vn vss vss sg13_lv_nmos w=17u l=1u ng=2  $ 85 uA, 1.7 x xmn1
+xmde vbdet vbdet vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40  $ fingers of the pair width, the pair runs near 1.9 uA/um with its larger VSD
 
 * Cascode rail. Two stacked diodes at 1 mA keep the rail near 70 ohm, because every code
 * change moves up to 0.7 pC of CG gate-bypass charge through the drivers onto this rail.

@@ -13,13 +13,12 @@ xmd1 nc gd vss vss sg13_lv_nmos w=30u l=0.13u ng=10  $ 3.0 mA at 100 uA/um from 
 xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 75 uA/um keeps the driver out of triode at 1.14 V
 cw_ld ld vss 10f  $ wire load estimate
 
-* Hold the gate bias of the detector and of the replica on separate MIMs, each fed from
-* vbdet through its own resistor. With the pilot on, the detector gate network then leaks
-* no RF onto a diode or onto the replica, which used to shift both with the pilot history.
+* Filter the gate bias of the detector and of the replica separately, each fed from vbdet
+* through its own resistor, so that no RF from the detector gate reaches a diode or the replica.
 xrbdf vbdet vbd vss rppd w=0.5u l=10u  $ 5.2 kohm
-xcbd vbd vdd cap_cmim w=20u l=20u  $ 600 fF
+xcbd vbd vdd cap_cmim w=10u l=10u  $ 150 fF, short enough to settle inside a slot
 xrbrf vbdet vbr vss rppd w=0.5u l=10u  $ 5.2 kohm, equal to the detector side
-xcbr vbr vdd cap_cmim w=20u l=20u  $ 600 fF
+xcbr vbr vdd cap_cmim w=10u l=10u  $ 150 fF
 
 * detector gate, RF from the driver
 xcc ld gdet cap_cmim w=14u l=14u  $ 290 fF, 14x the pair gate
@@ -30,7 +29,7 @@ xcr vdd grep cap_cmim w=14u l=14u  $ matches the detector gate network
 xrbr vbr grep vss rppd w=0.5u l=40u  $ matches the detector gate resistor
 
 * detector and replica devices, split to average the channel-length mismatch
-xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 29 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
+xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 37 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
 xpd2 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd3 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd4 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
