@@ -180,16 +180,17 @@ echo "settle_pct = $&settle_pct"
 echo "tap_shift_pct = $&tap_shift_pct"
 destroy all
 
-* Ramp the pilot by 0.1 dB/ns from 1.2 dB below tap 7. Every filter pole scales an
+* Ramp the pilot by 0.1 dB/ns from 3.5 dB below tap 7. Every filter pole scales an
 * exponential ramp by a constant, so the lag shifts every crossing by the same power.
-let start_dbm = $tap0_dbm - 4.7
+* The start is low so that the step onto the ramp has died out before tap 7.
+let start_dbm = $tap0_dbm - 7
 let start_amp = 10^((start_dbm - 10)/20)
 set start_dbm = "$&start_dbm"
 set start_amp = "$&start_amp"
 alter vstair dc = 0
 alter vramp dc = $start_amp
 echo "ramp from $start_dbm dBm"
-tran 2p 62n 0 2p
+tran 2p 76n 0 2p
 
 * output power at each tap crossing and the worst spacing against 0.5 dB
 let level0 = $det_op + $thr0
