@@ -24,10 +24,10 @@ xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=1u l=0.13u
 
-* Detector pair gate bias near threshold, ten times the pair density. The pair gates pull
-* DC under a strong pilot, and a stiff vbdet keeps that off the replica gate.
-xmne vbdet vn vss vss sg13_lv_nmos w=17u l=1u ng=2  $ 85 uA, 1.7 x xmn1
-xmde vbdet vbdet vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40  $ fingers of the pair width, the pair runs near 1.9 uA/um with its larger VSD
+* Detector pair gate bias below threshold. The pair gates pull DC under a strong pilot,
+* and a wide diode keeps vbdet stiff so that this stays off the replica gate.
+xmne vbdet vn vss vss sg13_lv_nmos w=8.5u l=1u ng=2  $ 42 uA, 0.85 x xmn1
+xmde vbdet vbdet vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40  $ fingers of the pair width, the pair runs near 1 uA/um with its larger VSD
 
 * Cascode rail. Two stacked diodes at 1 mA keep the rail near 70 ohm, because every code
 * change moves up to 0.7 pC of CG gate-bypass charge through the drivers onto this rail.

@@ -9,7 +9,7 @@ xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
-xmd1 nc gd vss vss sg13_lv_nmos w=30u l=0.13u ng=10  $ 3.0 mA at 100 uA/um from vbdrv
+xmd1 nc gd vss vss sg13_lv_nmos w=36u l=0.13u ng=10  $ 3.6 mA at 100 uA/um from vbdrv, sets tap 0 near -24 dBm at rf_out
 xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 75 uA/um keeps the driver out of triode at 1.14 V
 cw_ld ld vss 10f  $ wire load estimate
 
@@ -28,8 +28,10 @@ xrbd vbd gdet vss rppd w=0.5u l=40u  $ 21 kohm, light load on the tank
 xcr vdd grep cap_cmim w=14u l=14u  $ matches the detector gate network
 xrbr vbr grep vss rppd w=0.5u l=40u  $ matches the detector gate resistor
 
-* detector and replica devices, split to average the channel-length mismatch
-xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 37 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
+* Detector and replica devices, split to average the channel-length mismatch. The quiet
+* current is kept low because the quiet imbalance scales with it and the rectified current
+* at the taps hardly does.
+xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 19 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
 xpd2 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd3 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd4 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
@@ -53,7 +55,7 @@ xc1d dd vss cap_cmim w=8.2u l=8.2u  $ 100 fF
 xc1r rep vss cap_cmim w=8.2u l=8.2u  $ 100 fF
 
 * second pole, matched to the tap path of the ladder
-xr2 dd dm vss rppd w=2u l=41.552u  $ 1.239 RL, equal to every tap path of the ladder
+xr2 dd dm vss rppd w=2u l=42.694u  $ 1.239 RL, equal to every tap path of the ladder
 xmsw dm vdd det vss sg13_lv_nmos w=2u l=0.13u  $ always on, copies the tap switch
 xc2 det vss cap_cmim w=11.5u l=11.5u  $ 200 fF, sets the kickback left at the decision equal on both comparator inputs
 cw_det det vss 5f  $ wire load estimate
