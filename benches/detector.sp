@@ -133,9 +133,11 @@ let settle_both[0] = settle_up_pct
 let settle_both[1] = settle_down_pct
 let settle_pct = vecmax(settle_both)
 
-* largest move of the tap-0 threshold after the strongest pilot
-meas tran tap_hi max v(tap) from=104n to=212n
-meas tran tap_lo min v(tap) from=104n to=212n
+* Take the largest move of the tap-0 threshold from one 12 ns slot after the strongest
+* pilot. The held comparator couples the fall of det onto tap for a few ns before that.
+meas tran tap_hi max v(tap) from=114n to=212n
+meas tran tap_lo min v(tap) from=114n to=212n
+meas tran tap_dip min v(tap) from=102n to=114n
 let shift_both = vector(2)
 let shift_both[0] = abs(tap_hi - tap0)
 let shift_both[1] = abs(tap_lo - tap0)
@@ -177,7 +179,9 @@ echo "settle_down_ns = $&settle_down_ns"
 echo "settle_up_pct = $&settle_up_pct"
 echo "settle_down_pct = $&settle_down_pct"
 echo "settle_pct = $&settle_pct"
+let tap_dip_pct = 100*(tap_dip - tap0)/dv0
 echo "tap_shift_pct = $&tap_shift_pct"
+echo "tap_dip_pct = $&tap_dip_pct"
 destroy all
 
 * Ramp the pilot by 0.1 dB/ns from 3.5 dB below tap 7. Every filter pole scales an
