@@ -32,9 +32,10 @@ xcpf vpsf vdd cap_cmim w=42u l=42u  $ 2.6 pF, holds the source-gate voltage thro
 xmpc vbsf vpsf vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdc vbsf vbsf vss vss sg13_lv_nmos w=1u l=0.13u
 
-* pMOS output for the detector pair, 75 uA into 5 um
-xmne vbdet vn vss vss sg13_lv_nmos w=15u l=1u ng=3  $ 1.5 x xmn1
-xmde vbdet vbdet vdd vdd sg13_lv_pmos w=5u l=0.5u  $ 15 uA/um reference density
+* Detector pair gate bias below threshold. The pair gates pull DC under a strong pilot,
+* and a wide diode keeps vbdet stiff so that this stays off the replica gate.
+xmne vbdet vn vss vss sg13_lv_nmos w=8.5u l=1u ng=2  $ 42 uA, 0.85 x xmn1
+xmde vbdet vbdet vdd vdd sg13_lv_pmos w=100u l=0.13u ng=40  $ fingers of the pair width, the pair runs near 1 uA/um with its larger VSD
 
 * Cascode rail. Two stacked diodes at 1 mA keep the rail near 70 ohm, because every code
 * change moves up to 0.7 pC of CG gate-bypass charge through the drivers onto this rail.
