@@ -28,7 +28,10 @@ vtap5 tap_sel5 0 0
 vtap6 tap_sel6 0 0
 vtap7 tap_sel7 0 0
 vclk clk 0 0
-ilref vdd lref dc 18u
+* ladder reference: a bench current source with 10 Mohm of its own, which also gives the
+* operating point a path at the lref pin, so no state needs gmin stepping
+ilref 0 lref dc 18u
+rlref lref 0 10meg
 
 xdut rf_in rf_out code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
 + tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 clk lref above vdd 0 vga_top

@@ -84,6 +84,9 @@ A large vp capacitor slowed start-up
 A MIM on vbsf made the output port active
    A MIM straight on vbsf grounds the follower sink gate at RF, which changes the follower's output impedance, and mu fell to 0.945 at fast in state (31,0) at 21.3 GHz. Behind 5.2 kohm it restored mu but cost 0.16 dB of G(31,31). The filter now sits on the sink mirror's pMOS gate, which leaves vbsf, the gain and mu as they were. It slows start-up to 270 ns at the slow corners, because its capacitor pushes vp up during the ramp against the start-up circuit.
 
+Every operating point needed gmin stepping
+   Once lref entered the ladder through a common-gate pMOS, the states and stab benches, which fed lref from an ideal current source alone, needed dynamic gmin stepping at every state, and the states bench took about 9 CPU minutes a corner instead of 2.7. Swapping the blocks back one at a time in a scratch deck pointed at the ladder. Those benches now give their lref source the 10 Mohm that the other benches already had, and the operating point converges directly.
+
 Decks without XSPICE devices integrated at trtol 7
    ngspice lowers trtol from 7 to 1 only in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so cal_tap ran at 1 and every other transient deck at 7. ``make review-integration`` compares the detector output under a -40 dBm pilot at maximum gain, averaged over 16 to 20 ns of pilot, against trapezoidal integration at reltol 1e-4 with 1 ps steps. Gear at reltol 1e-4 and trtol 7, the sign-off default of the decks without bridges, read 7.8% (tt) and 7.3% (slow_cold) of dV0 low. The figures of every setting are under the design-review runs below.
 

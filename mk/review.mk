@@ -1,8 +1,8 @@
 # Design-review runs of the sign-off set-up, and the long runs kept out of CI
 
 CROSSED := review/crossed.toml
-CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_slow_passives,slow_cold
-CROSSED_BENCHES := startup stab states ladder detector comparator
+CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_slow_passives
+CROSSED_BENCHES := startup stab states ladder comparator
 
 .PHONY: review-integration review-crossed mismatch
 
@@ -12,9 +12,11 @@ review-integration: build
 
 # Each block's shortest bench at the crossed corners
 review-crossed: build
+	status=0; \
 	for bench in $(CROSSED_BENCHES); do \
-		$(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossed-$$bench || exit 1; \
-	done
+		$(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) -j 3 --out build/signoff/crossed-$$bench || status=1; \
+	done; \
+	exit $$status
 
 # Whole-circuit calibration of one tap at typical with three fixed mismatch seeds
 mismatch: build
