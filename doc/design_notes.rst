@@ -84,6 +84,24 @@ A large vp capacitor slowed start-up
 A MIM on vbsf made the output port active
    A MIM straight on vbsf grounds the follower sink gate at RF, which changes the follower's output impedance, and mu fell to 0.945 at fast in state (31,0) at 21.3 GHz. Behind 5.2 kohm it restored mu but cost 0.16 dB of G(31,31). The filter now sits on the sink mirror's pMOS gate, which leaves vbsf, the gain and mu as they were. It slows start-up to 270 ns at the slow corners, because its capacitor pushes vp up during the ramp against the start-up circuit.
 
+Tap 0 carried the kickback alone
+   Tap 0 was the lref node itself, with the bench source's 0.1 pF on a comparator input, so the kickback left at the decision differed between tap 0 and the other taps. lref now enters the string through a common-gate pMOS (1/0.5 um, gate on vss) into a new bottom node, and tap 0 switches from that node with its own switch like the others. The lref pin sits near 1 V, where the bench's 10 Mohm takes about 0.5% of lref, the same for every tap. The difference between tap 0 and tap 7 at the decision fell from 2.5% to 0.8% of dV0, and 200 fF filters on both comparator inputs centred both taps on the nominal sample (+0.28% and +0.83% of dV0 at tt). The string, its pads and R2 in power_det are scaled to the new replica load of 4.48 kohm.
+
+Smaller comparator filters made the kickback worse
+   With 50 fF filters on the comparator inputs, the kick during evaluation grew beyond 16 mV and the comparator bench found no trip in its ramp. The filters are 200 fF.
+
+A strong pilot moved the replica
+   Under a strong pilot the detector pair gates draw DC (gdet moved by 6.7 mV), and through the bias node that the pair shared with its replica, the replica gate moved too, so rep fell by 4.3 mV and came back slowly. The shared bias generator is gone. Each gate now has its own 5.2 kohm and 150 fF from vbdet, which a 100 um pMOS diode at 42 uA keeps stiff, and rep moves by 0.5 mV. The driver bias is filtered by 5.2 kohm and 600 fF.
+
+The tap dips after the strongest pilot
+   For about 4 ns after the step from the strongest pilot, the tap node dips by about 1.1% of dV0, because the fall of det couples through the comparator's input devices. The detector bench holds the tap shift from one 12 ns slot after that step and prints the dip apart as ``tap_dip_pct``.
+
+A short pilot ramp read a false tap spacing
+   Starting the tap-spacing ramp 1.2 dB below tap 7 left a start transient that read the spacing of taps 6 and 7 as 0.437 dB. The ramp now starts 3.5 dB below tap 7.
+
+The detector sensitivity does not follow the pair current
+   The pair rectifies in a class-B-like way. At -24 dBm the output change was 158.6 mV with 37 uA of quiet current and 159.2 mV with 29 uA, while the quiet imbalance scales with the current. The pair's quiet current is now about 19 uA, and the driver is 36 um (3.6 mA) to bring tap 0 near -24 dBm at tt.
+
 Every operating point needed gmin stepping
    Once lref entered the ladder through a common-gate pMOS, the states and stab benches, which fed lref from an ideal current source alone, needed dynamic gmin stepping at every state, and the states bench took about 9 CPU minutes a corner instead of 2.7. Swapping the blocks back one at a time in a scratch deck pointed at the ladder. Those benches now give their lref source the 10 Mohm that the other benches already had, and the operating point converges directly.
 
