@@ -6,9 +6,9 @@
 * supply
 vdd vdd 0 {vdd}
 
-* Trapezoidal steps at reltol 1e-3. Over 20 ns of pilot they read the detector 2.0% of dV0
-* below a 1 ps reference at tt. A 2 ps cap would read better at the same cost under the
-* pilot, but it would also hold the 1 us wait to 2 ps steps.
+* Trapezoidal steps at reltol 1e-3. Over 20 ns of pilot they read the detector 3.0% of dV0
+* below a 1 ps reference at tt. A 2 ps cap reads 1.9% low at the same cost under the pilot,
+* but it would also hold the 1 us wait to 2 ps steps.
 .options method=trap reltol=1e-3
 
 * KLU gives the same solution as the default sparse solver in about a tenth less time.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building omesteer, with its cause and fix, and the figures of the design-review runs with the command that made each. Every figure here comes from the schematic (no block is drawn yet).
+These notes keep each design failure met while building omesteer, with its cause and fix, and the figures of the design-review runs with the command that made each. Every figure here comes from the schematic unless it says extracted.
 
 Design failures
 ---------------
@@ -106,7 +106,7 @@ Every operating point needed gmin stepping
    Once lref entered the ladder through a common-gate pMOS, the states and stab benches, which fed lref from an ideal current source alone, needed dynamic gmin stepping at every state, and the states bench took about 9 CPU minutes a corner instead of 2.7. Swapping the blocks back one at a time in a scratch deck pointed at the ladder. Those benches now give their lref source the 10 Mohm that the other benches already had, and the operating point converges directly.
 
 Decks without XSPICE devices integrated at trtol 7
-   ngspice lowers trtol from 7 to 1 only in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so cal_tap ran at 1 and every other transient deck at 7. ``make review-integration`` compares the detector output under a -40 dBm pilot at maximum gain, averaged over 16 to 20 ns of pilot, against trapezoidal integration at reltol 1e-4 with 1 ps steps. Gear at reltol 1e-4 and trtol 7, the sign-off default of the decks without bridges, read 7.8% (tt) and 7.3% (slow_cold) of dV0 low. The figures of every setting are under the design-review runs below.
+   ngspice lowers trtol from 7 to 1 only in a deck that holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so cal_tap ran at 1 and every other transient deck at 7. ``make review-integration`` compares the detector output under a -40 dBm pilot at maximum gain, averaged over 16 to 20 ns of pilot, against trapezoidal integration at reltol 1e-4 with 1 ps steps. On the first landed circuit, gear at reltol 1e-4 and trtol 7, the sign-off default of the decks without bridges, read 7.8% (tt) and 7.3% (slow_cold) of dV0 low. The figures of every setting on the present circuit are under the design-review runs below (C2).
 
 Kit buffers slowed the calibration bench
    The bench drove each code and tap pin of cal_tap through a kit buffer. Every buffer is evaluated at every time step of the 19 GHz pilot, and on a 10 ns scratch run with 18 static buffers they added a third to the CPU time. The bridges now drive the pins through 2 kohm, about the output resistance of the kit's smallest buffer, and the deck uses KLU, which gave the same detector output to 3 uV in about a tenth less time.
@@ -135,7 +135,40 @@ Poly resistors are noisy in .noise
 Design-review runs
 ------------------
 
-Each run below is a make target, and its figures come from the schematic. They were made before vcas got its diode stack in bias_cgm. That change leaves the bias currents as they were but moves vcas (0.94 V at tt against 0.91, 1.06 V at slow_cold against 0.86), so the states and compression figures of the sign-off run in the README differ from these by a few tenths of a dB.
+Each run below is a make target, and its figures come from the schematic. The runs of R1 to R6 were made on the first landed circuit, before the band trims, the supply-path changes and the new calibration reference described above, so they record the first design and not the present one. They were also made before vcas got its diode stack in bias_cgm. That change leaves the bias currents as they were but moves vcas (0.94 V at tt against 0.91, 1.06 V at slow_cold against 0.86), so the states and compression figures of the sign-off run in the README differ from these by a few tenths of a dB.
+
+Integration accuracy (C2)
+   ``make review-integration``, on the present circuit: maximum gain, tap 0, the clock running and a -40 dBm pilot at 19 GHz, with the detector output averaged over 16 to 20 ns of pilot. Each setting is compared with trapezoidal integration at reltol 1e-4 and 1 ps steps, and the error is in percent of dV0 (180.6 mV at tt, 196.9 mV at slow_cold).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - Used by
+        - tt
+        - slow_cold
+      * - trapezoidal, reltol 1e-3, trtol 1
+        - cal_tap
+        - -2.96%
+        - -2.44%
+      * - the same, 2 ps steps
+        - none
+        - -1.90%
+        - -1.49%
+      * - gear, reltol 1e-4, trtol 7
+        - sign-off default
+        - -8.61%
+        - -6.77%
+      * - gear, reltol 1e-4, trtol 1
+        - none
+        - -1.30%
+        - -1.09%
+      * - gear, reltol 1e-4, trtol 7, 2 ps steps
+        - detector, supply and compression benches
+        - -8.58%
+        - -6.76%
+
+   On the first landed circuit the cal_tap setting read -1.98% (tt) and -1.73% (slow_cold). Gear at trtol 7 loses the detector's rectified output even at 2 ps steps, so the figures of the detector bench that depend on the absolute rectified level (the tap-0 level at rf_out) read low, and the compression bench's output power may read low too. The supply bench divides sideband by carrier, which damping of the same kind leaves about unchanged, but that was not simulated. The cal_tap setting now misses the 2% aim, and the 2 ps cap that would meet it under the pilot would also hold the 1 us wait to 2 ps steps. Both stay open (signoff/pending). On a 20 ns stretch of pilot the 1 ps reference took 212 s, the cal_tap setting 162 s, its 2 ps variant 162 s, gear at trtol 7 324 s and gear at trtol 1 573 s of CPU (first landed circuit, a loaded machine).
 
 Reference ladder (R1 and the reversed tap order)
    ``make review-ladder``, with lref of 18 uA. The tap ratio error is the threshold of tap 0 over tap 7, in power, against 3.5 dB. The errors of taps 1 to 6 fall about linearly toward tap 7.

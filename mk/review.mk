@@ -14,7 +14,7 @@ review-integration: build
 review-crossed: build
 	status=0; \
 	for bench in $(CROSSED_BENCHES); do \
-		$(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) -j 3 --out build/signoff/crossed-$$bench || status=1; \
+		$(SIGNOFF) sim $(CROSSED) $$bench --corner $(CROSSINGS) --samples 0 -j 3 --out build/signoff/crossed-$$bench || status=1; \
 	done; \
 	exit $$status
 
