@@ -170,6 +170,59 @@ Integration accuracy (C2)
 
    On the first landed circuit the cal_tap setting read -1.98% (tt) and -1.73% (slow_cold). Gear at trtol 7 loses the detector's rectified output even at 2 ps steps, so the figures of the detector bench that depend on the absolute rectified level (the tap-0 level at rf_out) read low, and the compression bench's output power may read low too. The supply bench divides sideband by carrier, which damping of the same kind leaves about unchanged, but that was not simulated. The cal_tap setting now misses the 2% aim, and the 2 ps cap that would meet it under the pilot would also hold the 1 us wait to 2 ps steps. Both stay open (signoff/pending). On a 20 ns stretch of pilot the 1 ps reference took 212 s, the cal_tap setting 162 s, its 2 ps variant 162 s, gear at trtol 7 324 s and gear at trtol 1 573 s of CPU (first landed circuit, a loaded machine).
 
+Crossed corners
+   ``make review-crossed`` runs each block's shortest bench once at three corners where process, supply, temperature and passives pull apart, from review/crossed.toml, outside CI: fast_hot_low (ff, 1.14 V, 85 C, fast passives), slow_cold_fast_passives (ss, 1.14 V, -40 C, fast passives) and fast_slow_passives (ff, 1.26 V, -40 C, slow passives). slow_cold, the fourth crossing, is a sign-off corner. The comparator ran at its nominal sample only. Every block worked at every crossing, and every row that these benches feed was met there, including max_gain, which its row holds at the slow corners only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (bench)
+        - fast_hot_low
+        - slow_cold_fast_passives
+        - fast_slow_passives
+      * - Start-up, ns (startup)
+        - 181
+        - 203
+        - 217
+      * - Least mu (stab)
+        - 1.073
+        - 1.085
+        - 1.127
+      * - Raw range, dB (states)
+        - 21.61
+        - 21.87
+        - 22.43
+      * - Highest calibrated gain, dB (states)
+        - 5.00
+        - 10.60
+        - 9.42
+      * - Phase rms, degrees (states)
+        - 0.96
+        - 1.14
+        - 1.17
+      * - Worst S11, dB (states)
+        - -9.78
+        - -11.71
+        - -12.97
+      * - band_step_rms, dB (states)
+        - 0.115
+        - 0.180
+        - 0.173
+      * - dV0, mV (ladder)
+        - 164.6
+        - 162.0
+        - 194.8
+      * - Tap 0 error, dB (ladder)
+        - -0.031
+        - -0.021
+        - +0.001
+      * - Offset at tap 0 and tap 7, % of dV0 (comparator)
+        - +0.28, +0.56
+        - -0.84, +0.84
+        - +0.82, +1.09
+
+   The highest calibrated gain at fast_hot_low (5.0 dB) is the lowest of any corner, because the fast devices run hot at the low supply, and it keeps 1 dB above the 4 dB that the row holds at the slow corners. The states runs at the crossings were made before the states bench gave its lref source 10 Mohm, which changes its run time but not its figures.
+
 Reference ladder (R1 and the reversed tap order)
    ``make review-ladder``, with lref of 18 uA. The tap ratio error is the threshold of tap 0 over tap 7, in power, against 3.5 dB. The errors of taps 1 to 6 fall about linearly toward tap 7.
 
