@@ -221,7 +221,7 @@ Crossed corners
         - -0.84, +0.84
         - +0.82, +1.09
 
-   The highest calibrated gain at fast_hot_low (5.0 dB) is the lowest of any corner, because the fast devices run hot at the low supply, and it keeps 1 dB above the 4 dB that the row holds at the slow corners. The states runs at the crossings were made before the states bench gave its lref source 10 Mohm, which changes its run time but not its figures.
+   The highest calibrated gain at fast_hot_low (5.0 dB) is the lowest of any corner, because the fast devices run hot at the low supply, and it keeps 1 dB above the 4 dB that the row holds at the slow corners. The states and stab runs at the crossings were made before those benches gave their lref source 10 Mohm. That change shortens their run time, and these crossings were not run again after it.
 
 Reference ladder (R1 and the reversed tap order)
    ``make review-ladder``, with lref of 18 uA. The tap ratio error is the threshold of tap 0 over tap 7, in power, against 3.5 dB. The errors of taps 1 to 6 fall about linearly toward tap 7.
