@@ -93,3 +93,58 @@ Second review
      - Can hide a supply-power miss
      - The logic gets a line in the current budget, and its routed power at 250 MHz from the OpenROAD power report joins the supply figure once the flow exists.
      - Open until the flow of cal_ctrl is built (listed in signoff/pending)
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read as netlists and run again: the clean-clone sign-off, a static whole-circuit transient at several integration settings, and a recompute of the selected states over the band from the sign-off run's states data. Each case below was measured unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1
+     - The sign-off run was taken at 87 CPU minutes on one machine (cal_tap 16 to 19 a corner) while the project's own table gave 68 for cal_tap alone. The extracted stage 1, the mismatch rows and the model will add to it, and a slower or 2-core machine must still finish inside CI's two hours.
+     - Threatens CI
+     - Each bench's CPU time was measured again on this machine with one ngspice thread, and the earlier 68 minutes for cal_tap was confirmed here (63.7 minutes), which points at a faster machine for the 87 minutes. The calibration bench now drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third with the same err_db (-0.097 dB at tt), and the compression sweep takes 15 levels instead of 22. The sum over one sign-off run is still above 200 CPU minutes on this machine (README), and it stays on the open items.
+     - CPU time of every bench at one corner in the README, and their sum over one ``signoff run``
+   * - C2
+     - Looser integration (trtol of 7) ran cal_tap's static case 2.2 times faster but read the detector 9% of its swing low.
+     - Would hide calibration error
+     - trtol stays at its default. ngspice lowers it to 1 only in decks that hold an XSPICE device, so cal_tap runs at 1 and the other transient decks at 7. Against trapezoidal integration at reltol 1e-4 with 1 ps steps, cal_tap's setting (trapezoidal, reltol 1e-3) reads the detector 3.0% (tt) and 2.4% (slow_cold) of dV0 low on the present circuit, outside both 2% and the 1% that this case asks for. The sign-off default at trtol 7 (gear, reltol 1e-4), which the detector, supply and compression benches run with 2 ps steps, reads 8.6% low. Neither is fixed yet, and both are open items. Figures of every setting are in the design notes.
+     - ``make review-integration``
+   * - C3
+     - The states that an ideal comparator picks at 19 GHz were 0.28 dB (tt) to 0.36 dB (slow_cold) rms off the ladder at the band edges, against 0.22 dB for spread and quantization. Stage 2 had no admittance trim and its phase moved 9.7 degrees over its code.
+     - Blocks gain-step rms
+     - A row of the project's own, band_step_rms, at most 0.22 dB at every corner. Stage 2 became a finer stage of about 3.3 dB with trims on bits 3 and 4, every bit of stage 1 got a trim, and a 317 ohm rppd damps Ld2. The clean-clone sign-off run reads 0.12 to 0.16 dB on the row, and stage 2 moves by 0.2 degrees over its code (states bench at tt before the detector changes).
+     - states bench (``band_step_rms_db``) at every corner
+   * - C4
+     - Comparator offset 4.5 mV sigma and detector pair 5.3 mV, about 4% of dV0 against 2%. The kickback left at the decision was -5.7 to -10.2 mV on tap 0 alone, because tap 0 was the lref node with the source's capacitance.
+     - Blocks gain-step rms
+     - Rows of the project's own hold the offset referred to the detector at tap 0 and tap 7 (sigma at most 2% and mean within 1% of dV0, ten samples at tt and slow_cold). lref now enters the ladder through a common-gate pMOS and tap 0 has its own switch, so the bench's lref capacitance is off the comparator input and every tap sees the same network. The StrongARM pair is 32/0.5 um. The detector and replica gates take separate filtered bias from vbdet. The clean-clone sign-off run reads a sigma of 3.7% (tap 0) and 4.4% (tap 7) of dV0 at tt and 2.1% and 2.8% at slow_cold, with means of -0.76% and -0.27% at tt and -0.54% and +1.13% at slow_cold. The sigma rows and the tap-7 mean at slow_cold stay open. Most of the spread is the detector pair's imbalance, and a larger pair needs about twice the driver current.
+     - comparator bench with ten mismatch samples at tt and slow_cold
+   * - C5
+     - The tap-0 level at slow (-20.65 dBm) lay above the detector law's knee, settling missed 1% of dV0 in the slot at three corners with a slow tail, and the replica output moved by up to 5 mV with the detector's history.
+     - Eats gain-step margin
+     - Rows of the project's own hold the tap spacing referred to output power (0.5 dB within 0.05 dB), the settling in the slot (1% of dV0) and the tap shift after the strongest pilot (0.5% of dV0) at every corner. The shared pair bias node, which moved the replica under a strong pilot, is gone. Each gate has its own 5.2 kohm and 150 fF from a stiff vbdet, and the replica now moves by 0.5 mV instead of 4.3 mV. The clean-clone sign-off run reads a tap shift of 0.29 to 0.49% of dV0 (met), a tap spacing error of 0.042 dB at three corners and 0.070 dB at slow_cold, and settling of 0.47 to 0.88% at tt and fast but 1.39% at slow and 1.36% at slow_cold. Tap 0 lies at -24.05 dBm at tt and -20.86 dBm at slow, still outside the -24 +- 3 dBm window there. The settling, the spacing at slow_cold and the tap-0 level stay open.
+     - detector bench at every corner
+   * - C6
+     - supply_sideband read -34.3 dBc at slow_cold against -35.
+     - Binding row unmet
+     - The path was traced block by block (design notes). The stage-2 gate followed the supply through the interstage MIM and its 10 kohm bias resistor. The rail pMOS of vcas was made smaller so that vp follows vdd, vb1 and vb2 got MIMs, the follower sink mirror is filtered at its pMOS gate, and the stage-2 gate resistor is 3.1 kohm. The clean-clone sign-off run reads -40.94 dBc at slow and -37.99 dBc at slow_cold, at least 1 dB inside the row.
+     - supply bench at slow and slow_cold
+   * - C7
+     - mu_min of 1.078 at fast came from four states only, before extraction.
+     - Stability margin unknown
+     - The stab bench walks 124 states (every code 1 at code 2 of 0 and 31, every code 2 at code 1 of 0 and 31). The clean-clone sign-off run reads a least mu of 1.099 (tt), 1.128 (slow), 1.138 (slow_cold) and 1.078 (fast), each at 0.5 GHz, where every state gives the same figure. Above 2 GHz the least mu is 1.46 or more. The extracted stage 1 is not in this run yet.
+     - stab bench at every corner
+   * - C8
+     - vbdet was built and biased in bias_cgm but drove nothing.
+     - Minor
+     - vbdet now biases the detector and replica gates, each through its own filter, from a wide pMOS diode at 42 uA.
+     - netlist reading
