@@ -48,7 +48,7 @@ Rows not met or not built yet are listed with their reasons in signoff/pending, 
 
 ### Stage 1 drawn
 
-Stage 1 is laid out by one Magic script (layout/stage1.tcl, `make layout`) from the kit's device generators: 62 unit common-gate devices with the load and dump devices of each pair interleaved and the binary bits common-centroid, a dummy at each end, and one cascode bus shared by every common-gate source and the drains of the gain device. `signoff run signoff/stage1.toml` reads it clean in the kit's KLayout DRC, matched in netgen LVS, and extracted with capacitance only:
+Stage 1 is laid out by one Magic script (layout/stage1.tcl, `make layout`) from the kit's device generators: 62 unit common-gate devices with the load and dump devices of each pair interleaved and the binary bits common-centroid, a dummy at each end, and one cascode bus shared by every common-gate source and the drains of the gain device. `signoff run signoff/stage1.toml`, in the same clean-clone `.ci/run`, reads it clean in the kit's KLayout DRC, matched in netgen LVS, and extracted with capacitance only:
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 
 | Bench | CPU time at one corner | Runs in one `signoff run` | Note |
 |---|---|---|---|
-| cal_tap | 48 min (tt) | 4 | from the clean-clone run, eight runs at a time; 41.8 min with /usr/bin/time before the band and detector changes, which cost one more pilot raise, and 63.7 min before the bench drove its pins through resistors and solved with KLU |
-| detector | 19 to 22 min | 4 | 212 ns of the detector under a pilot at 2 ps steps |
+| cal_tap | 48 min (tt) | 4 | CPU time of its ngspice process in the clean-clone run, eight runs at a time; 41.8 min with /usr/bin/time before the band and detector changes, which cost one more pilot raise, and 63.7 min before the bench drove its pins through resistors and solved with KLU |
+| detector | 19 to 22 min | 4 | 19.3 min at tt with /usr/bin/time, about 22 for its ngspice process in the clean-clone run; 212 ns of the detector under a pilot at 2 ps steps |
 | comparator | 1.5 min (tt) | 20 | ten mismatch samples at tt and at slow_cold |
 | compress | 4.5 min (tt) | 4 | 15 input levels of 1.5 ns each |
 | supply | 4.8 min (slow_cold) | 2 | 25 ns at 2 ps steps |
