@@ -75,7 +75,7 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 | noise | 2 s (tt) | 4 | |
 | stage1 configuration | 59 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
 
-One whole `signoff run signoff/omesteer.toml` therefore adds up to about 330 CPU minutes on this machine (the clean-clone `.ci/run` took 334 CPU minutes and 56 minutes of wall time on 8 cores), over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap (about 190 of them), the detector bench (about 80) and the comparator samples (about 29) carry most of it. The item is open in signoff/pending. The calibration bench already dropped a third of its time: its code and tap pins are driven through 2 kohm instead of kit buffers, and it solves with KLU. Its integration is not loosened to save more, because the design notes show that looser settings read the detector several percent low.
+One whole `signoff run signoff/omesteer.toml` therefore adds up to about 330 CPU minutes on this machine (the two clean-clone `.ci/run` runs of this change took 334 and 352 CPU minutes, and 56 and 55 minutes of wall time on 8 cores), over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap (about 190 of them), the detector bench (about 80) and the comparator samples (about 29) carry most of it. The item is open in signoff/pending. The calibration bench already dropped a third of its time: its code and tap pins are driven through 2 kohm instead of kit buffers, and it solves with KLU. Its integration is not loosened to save more, because the design notes show that looser settings read the detector several percent low.
 
 ## Set-up
 
