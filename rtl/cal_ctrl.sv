@@ -30,7 +30,7 @@ module cal_ctrl (
         S_FINE,
         S_STORE,
         S_UP,
-        S_DOWN,
+        S_REQUEST,
         S_DONE,
         S_FAIL
     } state_t;
@@ -128,10 +128,9 @@ module cal_ctrl (
                         end else if (raises == 3'(MAX_RAISES)) begin
                             state <= S_FAIL;
                         end else begin
-                            raises   <= raises + 3'd1;
-                            pilot_up <= 1'b1;
-                            timer    <= '0;
-                            state    <= S_UP;
+                            raises <= raises + 3'd1;
+                            timer  <= '0;
+                            state  <= S_REQUEST;
                         end
                     end
 
@@ -173,32 +172,33 @@ module cal_ctrl (
                         code2   <= 5'd31;
                         tap_sel <= {tap_sel[6:0], tap_sel[7]};
                         if (target[2:0] == 3'd7) begin
-                            pilot_up <= 1'b1;
-                            timer    <= '0;
-                            state    <= S_UP;
+                            timer <= '0;
+                            state <= S_REQUEST;
                         end else begin
                             slot  <= '0;
                             state <= S_COARSE;
                         end
                     end
 
-                // Wait for the acknowledge to rise
-                S_UP: begin
+                // Wait until the last acknowledge has fallen, then ask for 4 dB more
+                S_REQUEST: begin
                     timer <= timer + 8'd1;
-                    if (ack_seen) begin
-                        pilot_up <= 1'b0;
+                    if (!ack_seen) begin
+                        pilot_up <= 1'b1;
                         timer    <= '0;
-                        state    <= S_DOWN;
+                        state    <= S_UP;
                     end else if (timer == 8'(ACK_TIMEOUT - 1)) begin
                         state <= S_FAIL;
                     end
                 end
 
-                // Wait for the acknowledge to fall
-                S_DOWN: begin
+                // The pilot has settled once acknowledged, so the next slot starts
+                // at once and the acknowledge falls while the detector settles.
+                S_UP: begin
                     timer <= timer + 8'd1;
-                    if (!ack_seen) begin
-                        slot <= '0;
+                    if (ack_seen) begin
+                        pilot_up <= 1'b0;
+                        slot     <= '0;
                         if (leveled)
                             state <= S_COARSE;
                         else

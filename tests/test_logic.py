@@ -62,8 +62,8 @@ def test_bench_catches_early_sampling(tmp_path):
 
 def test_bench_catches_stale_acknowledge(tmp_path):
     print("acknowledge not awaited low", flush=True)
-    source = mutated("if (!ack_seen) begin\n                        slot <= '0;",
-                     "if (1'b1) begin\n                        slot <= '0;")
+    source = mutated("if (!ack_seen) begin\n                        pilot_up <= 1'b1;",
+                     "if (1'b1) begin\n                        pilot_up <= 1'b1;")
     result = run_bench_on(source, tmp_path)
     assert result.returncode != 0
     assert "acknowledge held 10 clocks" in result.stdout

@@ -396,6 +396,7 @@ module cal_ctrl_tb;
     // Time-out of each handshake phase
     task automatic check_time_out(input bit after_fall);
         int clocks;
+        int low;
         run_model();
         apply_reset();
         wait (pilot_up === 1'b1);
@@ -409,8 +410,11 @@ module cal_ctrl_tb;
             clocks++;
         end
         check(cal_fail, "cal_fail after a missing acknowledge");
-        check(clocks >= 256 && clocks <= 260,
-              $sformatf("time-out after %0d clocks, expected 256 to 260", clocks));
+        // A release is awaited only when the next raise is due, one slot
+        // after pilot_up falls
+        low = after_fall ? 260 : 256;
+        check(clocks >= low && clocks <= low + 4,
+              $sformatf("time-out after %0d clocks, expected %0d to %0d", clocks, low, low + 4));
         check(!pilot_en && !pilot_up && !cal_done, "pilot released on time-out");
     endtask
 
