@@ -6,10 +6,10 @@
 * supply
 vdd vdd 0 {vdd}
 
-* Trapezoidal steps at reltol 1e-3. Over 20 ns of pilot they read the detector 3.0% of dV0
-* below a 1 ps reference at tt. A 2 ps cap reads 1.9% low at the same cost under the pilot,
-* but it would also hold the 1 us wait to 2 ps steps.
-.options method=trap reltol=1e-3
+* Integrate at reltol 5e-4. Over 20 ns of pilot, reltol 1e-3 read the detector 3.0% of dV0
+* below a 1 ps reference at tt, 7e-4 read 2.1% low and 5e-4 1.4% low (1.2% at slow_cold).
+* A 2 ps cap would hold the 1 us wait to 2 ps steps as well.
+.options method=trap reltol=5e-4
 
 * KLU gives the same solution as the default sparse solver in about a tenth less time.
 .options klu
