@@ -111,6 +111,9 @@ Decks without XSPICE devices integrated at trtol 7
 Kit buffers slowed the calibration bench
    The bench drove each code and tap pin of cal_tap through a kit buffer. Every buffer is evaluated at every time step of the 19 GHz pilot, and on a 10 ns scratch run with 18 static buffers they added a third to the CPU time. The bridges now drive the pins through 2 kohm, about the output resistance of the kit's smallest buffer, and the deck uses KLU, which gave the same detector output to 3 uV in about a tenth less time.
 
+The calibration bench costs three times its plan
+   The plan gave cal_tap 15 CPU minutes a corner, and it takes about 50. A run of cal_tap at tt that stopped every 100 ns and printed ngspice's counters (a scratch copy of the deck, one thread, other runs sharing the machine) accepted 31.6 thousand time points in the first microsecond, the wait, and 294 thousand in the 0.6 us of pilot that followed. Points per nanosecond grew with the pilot level, from 125 at the first level-set slots to about 700 once the pilot stood at its final level, where the code walk takes place. Two static runs of 10 ns at maximum gain (scratch decks) traced most of that to the detector pair's non-quasi-static model: with rfmode 1 the run needed 5299 points and 21.6 thousand iterations, with rfmode 0 on the pair (for the profile only) 3132 points and 12.0 thousand. The pair keeps rfmode 1, because its channel delay is about 1 rad at 19 GHz at its low overdrive. Three attempts to cut the cost are recorded. Driving the code and tap pins through resistors and solving with KLU took the bench from 63.7 to 41.8 CPU minutes (previous entry). One multi-finger device per side of the pair instead of eight single devices made the static run slower (6050 points), and a quasi-static replica saved nothing, because the pair under the pilot sets the steps. cal_ctrl now starts the comparison slot when pilot_ack rises and awaits its release only before the next raise, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The bench then integrates at reltol 5e-4 to meet the accuracy aim (C2 below), which costs about a third more points, so cal_tap took 60 CPU minutes at tt (``signoff sim signoff/omesteer.toml cal_tap --corner tt`` under /usr/bin/time, other runs sharing the machine). The CPU budget of the whole sign-off stays open.
+
 Generated vias broke DRC on narrow devices
    On nMOS of 0.15 to 1 um the kit's generator puts the source and drain vias too close to the gate via (M1.d, M2.d, M1.b, V1.b, M3.b). The layout script turns those vias off and draws them below the channel, and small gate pads get a Metal2 patch. pMOS drawn without their bottom gate contact failed pSD.i, so they keep both. Long single fingers (xst0, l = 0.56 um) take conn_gates 0, because the gate bar reached over the contacts.
 
