@@ -28,21 +28,22 @@ vs7 s7 0 0
 * Lift det toward the tap with a bench current. Through R2 and RL it stands in for the
 * rectified current, and a current source leaves the detector network as it is.
 idet 0 det dc 0
-irdet 0 det pwl(0 0 20n 0 148n 3u 276n 0)
+irdet 0 det pwl(0 0 12n 0 92n 3u 172n 0)
 
 * ladder reference: a bench current source with 10 Mohm and 0.1 pF of its own
 ilref 0 lref {lref}
 rlref lref 0 10meg
 clref lref 0 0.1p
 
-* 250 MHz clock with 50 ps edges, rising at 20 ns + k 4 ns
-vclk clk 0 pulse(0 {vdd} 20n 50p 50p 1.95n 4n)
+* 250 MHz clock with 50 ps edges, rising at 12 ns + k 4 ns
+vclk clk 0 pulse(0 {vdd} 12n 50p 50p 1.95n 4n)
 xcmp det tap clk above vdd 0 strongarm
 xload above_buf above vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 save v(det) v(tap) v(above) v(rep) v(vdd)
+option klu
 
 * quiet levels with the clock stopped, tap 0 selected
 op
@@ -84,7 +85,7 @@ foreach tapnum 0 7
   alter idet dc = $i_base
   echo "tap $tapnum: ramp of 3 uA from $i_base A"
 
-  tran 10p 276n 0 50p
+  tran 10p 172n 0 50p
   let ramp = 3u
   let d_zero = $d_zero
   let slope = $slope
@@ -92,12 +93,12 @@ foreach tapnum 0 7
   let vdiff = v(det) - v(tap)
 
   * trip edges: above rises on the way up and falls on the way down
-  meas tran t_rise when v(above)=0.6 rise=1 from=24n
-  meas tran t_fall when v(above)=0.6 fall=1 from=152n
-  let e_rise = floor((t_rise - 20.025n)/4n)*4n + 20.025n
-  let e_fall = floor((t_fall - 20.025n)/4n)*4n + 20.025n
-  let i_rise = i_base + ramp*(e_rise - 20n)/128n
-  let i_fall = i_base + ramp - ramp*(e_fall - 148n)/128n
+  meas tran t_rise when v(above)=0.6 rise=1 from=14n
+  meas tran t_fall when v(above)=0.6 fall=1 from=92n
+  let e_rise = floor((t_rise - 12.025n)/4n)*4n + 12.025n
+  let e_fall = floor((t_fall - 12.025n)/4n)*4n + 12.025n
+  let i_rise = i_base + ramp*(e_rise - 12n)/80n
+  let i_fall = i_base + ramp - ramp*(e_fall - 92n)/80n
   let off_rise = d_zero + slope*i_rise
   let off_fall = d_zero + slope*i_fall
   let offset = (off_rise + off_fall)/2
@@ -106,10 +107,10 @@ foreach tapnum 0 7
   let offset_pct = 100*(offset + imbalance)/dv0
 
   * kickback left 20 ps before a decision, 8 clocks from either end of the ramp
-  meas tran k_lo find vdiff at=51.98n
-  meas tran k_hi find vdiff at=179.98n
-  let s_lo = d_zero + slope*(i_base + ramp*31.98n/128n)
-  let s_hi = d_zero + slope*(i_base + ramp - ramp*31.98n/128n)
+  meas tran k_lo find vdiff at=43.98n
+  meas tran k_hi find vdiff at=123.98n
+  let s_lo = d_zero + slope*(i_base + ramp*31.98n/80n)
+  let s_hi = d_zero + slope*(i_base + ramp - ramp*31.98n/80n)
 
   * figures of this tap
   let offset_mv = 1e3*offset
