@@ -6,15 +6,15 @@ xmc1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmc2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
 * pMOS input pair, the inputs sit between 0 and 0.5 V
-xmt tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u  $ scaled with the pair
+xmt tail clkb vdd vdd sg13_lv_pmos w=5u l=0.13u  $ holds the pair near threshold for gain ahead of the latch, 3 um kept a decision at slow
 xm1 x1 inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 16 um2, 0.8 mV sigma for the pair, l = 1 um gave 8 mV of hysteresis
 xm2 x2 inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=4
 
 * regenerative latch
-xm3 o1 o2 x1 vdd sg13_lv_pmos w=8u l=0.4u ng=2  $ 3.2 um2, divided by the pair gain at the input
-xm4 o2 o1 x2 vdd sg13_lv_pmos w=8u l=0.4u ng=2
-xm5 o1 o2 vss vss sg13_lv_nmos w=4u l=0.6u  $ 2.4 um2, nMOS mismatch is 1.8 times the pMOS
-xm6 o2 o1 vss vss sg13_lv_nmos w=4u l=0.6u
+xm3 o1 o2 x1 vdd sg13_lv_pmos w=16u l=0.4u ng=4  $ 6.4 um2, divided by the pair gain at the input
+xm4 o2 o1 x2 vdd sg13_lv_pmos w=16u l=0.4u ng=4
+xm5 o1 o2 vss vss sg13_lv_nmos w=8u l=0.6u ng=2  $ 4.8 um2, the largest share of the offset at 2.4 um2
+xm6 o2 o1 vss vss sg13_lv_nmos w=8u l=0.6u ng=2
 
 * reset to ground while clk is low
 xr1 o1 clkb vss vss sg13_lv_nmos w=1u l=0.13u
