@@ -9,8 +9,8 @@ xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
-xmd1 nc gd vss vss sg13_lv_nmos w=36u l=0.13u ng=10  $ 3.6 mA at 100 uA/um from vbdrv, sets tap 0 near -24 dBm at rf_out
-xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 75 uA/um keeps the driver out of triode at 1.14 V
+xmd1 nc gd vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 mA at 100 uA/um from vbdrv, centres tap 0 in -24 +- 3 dBm at rf_out over the corners
+xmd2 ld vdd nc vss sg13_lv_nmos w=44u l=0.13u ng=10  $ 90 uA/um keeps the driver out of triode at 1.14 V
 cw_ld ld vss 10f  $ wire load estimate
 
 * Filter the gate bias of the detector and of the replica separately, each fed from vbdet
@@ -20,18 +20,23 @@ xcbd vbd vdd cap_cmim w=10u l=10u  $ 150 fF, short enough to settle inside a slo
 xrbrf vbdet vbr vss rppd w=0.5u l=10u  $ 5.2 kohm, equal to the detector side
 xcbr vbr vdd cap_cmim w=10u l=10u  $ 150 fF
 
+* Lift both pair gates about 24 mV above vbdet. The quiet current halves, and with it the
+* quiet imbalance, while the rectified current at the taps hardly moves.
+xrtd vdd vbd vss rppd w=0.5u l=154u  $ 80 kohm, a divider with the 5.2 kohm feed
+xrtr vdd vbr vss rppd w=0.5u l=154u  $ equal to the detector side
+
 * detector gate, RF from the driver
 xcc ld gdet cap_cmim w=14u l=14u  $ 290 fF, 14x the pair gate
-xrbd vbd gdet vss rppd w=0.5u l=40u  $ 21 kohm, light load on the tank
+xrbd vbd gdet vss rppd w=0.5u l=13.5u  $ 7 kohm, the gate returns to its bias in 2 ns after a pilot step
 
 * replica gate, quiet, same network
 xcr vdd grep cap_cmim w=14u l=14u  $ matches the detector gate network
-xrbr vbr grep vss rppd w=0.5u l=40u  $ matches the detector gate resistor
+xrbr vbr grep vss rppd w=0.5u l=13.5u  $ matches the detector gate resistor
 
 * Detector and replica devices, split to average the channel-length mismatch. The quiet
 * current is kept low because the quiet imbalance scales with it and the rectified current
 * at the taps hardly does.
-xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 19 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
+xpd1 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1  $ 20 um total, 10 uA quiet, L = 0.13u keeps the gate loss low at 19 GHz
 xpd2 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd3 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd4 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
@@ -39,14 +44,14 @@ xpd5 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd6 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd7 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
 xpd8 dd gdet vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr1 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr2 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr3 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr4 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr5 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr6 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr7 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
-xpr8 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u rfmode=1
+xpr1 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u  $ quasi-static, its gate carries no RF and the DC is the same
+xpr2 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr3 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr4 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr5 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr6 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr7 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xpr8 rep grep vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 
 * loads RL and first filter pole
 xrld dd vss vss rppd w=2u l=37.6u  $ RL, 4.9 kohm
