@@ -9,7 +9,7 @@ xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
-xmd1 nc gd vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 mA at 100 uA/um from vbdrv, tap 0 near -23.6 dBm at tt, wider detunes Ldet at slow
+xmd1 nc gd vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 mA at 100 uA/um from vbdrv, tap 0 near -23.6 dBm at tt, 44 um put it 0.4 dB higher at slow
 xmd2 ld vdd nc vss sg13_lv_nmos w=44u l=0.13u ng=10  $ 90 uA/um keeps the driver out of triode at 1.14 V
 cw_ld ld vss 10f  $ wire load estimate
 
