@@ -94,13 +94,13 @@ A strong pilot moved the replica
    Under a strong pilot the detector pair gates draw DC (gdet moved by 6.7 mV), and through the bias node that the pair shared with its replica, the replica gate moved too, so rep fell by 4.3 mV and came back slowly. The shared bias generator is gone. Each gate now has its own 5.2 kohm and 150 fF from vbdet, which a 100 um pMOS diode at 42 uA keeps stiff, and rep moves by 0.5 mV. The driver bias is filtered by 5.2 kohm and 600 fF.
 
 The tap dips after the strongest pilot
-   For about 4 ns after the step from the strongest pilot, the tap node dips by about 1.1% of dV0, because the fall of det couples through the comparator's input devices. The detector bench holds the tap shift from one 12 ns slot after that step and prints the dip apart as ``tap_dip_pct``.
+   For about 4 ns after the step from the strongest pilot, the tap node dips by about 1.1% of dV0, because the fall of det couples through the comparator's input devices. The detector bench holds the tap shift from one 12 ns slot after that step and printed the dip apart as ``tap_dip_pct``. The detector bench now holds the comparator's input capacitance in place of the comparator (below), so it no longer sees the dip and no longer prints it.
 
 A short pilot ramp read a false tap spacing
    Starting the tap-spacing ramp 1.2 dB below tap 7 left a start transient that read the spacing of taps 6 and 7 as 0.437 dB. The ramp now starts 3.5 dB below tap 7.
 
 The detector sensitivity does not follow the pair current
-   The pair rectifies in a class-B-like way. At -24 dBm the output change was 158.6 mV with 37 uA of quiet current and 159.2 mV with 29 uA, while the quiet imbalance scales with the current. The pair's quiet current is now about 19 uA, and the driver is 36 um (3.6 mA) to bring tap 0 near -24 dBm at tt.
+   The pair rectifies in a class-B-like way. At -24 dBm the output change was 158.6 mV with 37 uA of quiet current and 159.2 mV with 29 uA, while the quiet imbalance scales with the current. The pair's quiet current is now about 10 uA (below), and the driver is 40 um (4 mA) to bring tap 0 near -24 dBm at tt.
 
 Every operating point needed gmin stepping
    Once lref entered the ladder through a common-gate pMOS, the states and stab benches, which fed lref from an ideal current source alone, needed dynamic gmin stepping at every state, and the states bench took about 9 CPU minutes a corner instead of 2.7. Swapping the blocks back one at a time in a scratch deck pointed at the ladder. Those benches now give their lref source the 10 Mohm that the other benches already had, and the operating point converges directly.
@@ -113,6 +113,21 @@ Kit buffers slowed the calibration bench
 
 The calibration bench costs three times its plan
    The plan gave cal_tap 15 CPU minutes a corner, and it takes about 50. A run of cal_tap at tt that stopped every 100 ns and printed ngspice's counters (a scratch copy of the deck, one thread, other runs sharing the machine) accepted 31.6 thousand time points in the first microsecond, the wait, and 294 thousand in the 0.6 us of pilot that followed. Points per nanosecond grew with the pilot level, from 125 at the first level-set slots to about 700 once the pilot stood at its final level, where the code walk takes place. Two static runs of 10 ns at maximum gain (scratch decks) traced most of that to the detector pair's non-quasi-static model: with rfmode 1 the run needed 5299 points and 21.6 thousand iterations, with rfmode 0 on the pair (for the profile only) 3132 points and 12.0 thousand. The pair keeps rfmode 1, because its channel delay is about 1 rad at 19 GHz at its low overdrive. Three attempts to cut the cost are recorded. Driving the code and tap pins through resistors and solving with KLU took the bench from 63.7 to 41.8 CPU minutes (previous entry). One multi-finger device per side of the pair instead of eight single devices made the static run slower (6050 points), and a quasi-static replica saved nothing, because the pair under the pilot sets the steps. cal_ctrl now starts the comparison slot when pilot_ack rises and awaits its release only before the next raise, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The bench then integrates at reltol 5e-4 to meet the accuracy aim (C2 below), which costs about a third more points, so cal_tap took 60 CPU minutes at tt (``signoff sim signoff/omesteer.toml cal_tap --corner tt`` under /usr/bin/time, other runs sharing the machine). The CPU budget of the whole sign-off stays open.
+
+Gear integration lost the rectified output
+   With gear at reltol 1e-4 and a 2 ps cap, the detector bench shrank its own steps to about 0.45 ps and still read the detector 7% of dV0 low. Trapezoidal integration at reltol 1e-4 with a fixed 1 ps cap needs no step cuts, so it is both accurate and the cheaper setting. ``signoff sim signoff/omesteer.toml integration_detector`` compares the detector bench's circuit at -24 dBm with 0.5 ps steps over 10 to 12 ns of pilot: the bench's setting reads -0.61% (tt) and -0.50% (slow_cold) of dV0, and the old gear setting -5.76% and -4.31%. Read accurately, the old detector's tap spacing was 0.059 dB at tt and 0.058 dB at slow, so the tap-spacing row failed at those corners as well.
+
+The comparator took 40% of the detector bench
+   Its 25 devices were evaluated at every step of the pilot while they held one decision. The bench now loads each detector and tap node with the comparator's input capacitance in reset, 47 fF (46.6 fF at tt and 46.1 fF at slow_cold by AC analysis). The tap shift fell from 0.40% to 0.10% of dV0 at tt, so most of the old figure was the held comparator's coupling, which the comparator bench measures with the kickback.
+
+Slow tail from the pair-gate bias
+   After a pilot step the average voltage of the pair gate jumps, because the gate rectifies too, and then relaxes through its 21 kohm bias resistor and about 320 fF. At tt, det read 187, 202, 205 and 207 mV 10, 20, 30 and 60 ns after a step to -24 dBm, while the pair gate fell from 811.0 to 807.7 mV. The bias resistors are 7 kohm, which settles the gate in about 2 ns and leaves the sensitivity unchanged (tap 0 at -23.53 against -23.59 dBm).
+
+Quiet current set the detector imbalance
+   The imbalance between detector and replica scales with the quiet current, which the rectified current at the taps hardly follows. An 80 kohm rppd from vdd to each filtered gate bias lifts both pair gates by about 24 mV. The quiet level of det fell from 94 to 46 mV at tt, and the imbalance, over ten samples of an operating-point deck, from 2.47% to 1.36% of dV0 at tt (1.58% to 0.69% at slow_cold). The replica pair uses the quasi-static model, since its gate carries no RF, and its DC current is the same.
+
+The latch carried most of the comparator offset
+   With its latch mismatch switched off, the comparator alone fell from about 4.5 to 2.28 mV sigma. The latch devices now have twice their area, and the tail is 5 um instead of 16, so that the input pair sits near threshold and gains more ahead of the latch. A 3 um tail held 9 mV of hysteresis at slow, and 0.6 um never decided. Inside the comparator bench the offset is still 2.4 times the comparator's own (4.37 against 1.83 mV sigma at tt), and two of the ten samples stay near +8 and -8 mV whatever was changed (400 fF input filters, a latch nMOS four times larger, an input pair four times larger). The device behind them was not found.
 
 Generated vias broke DRC on narrow devices
    On nMOS of 0.15 to 1 um the kit's generator puts the source and drain vias too close to the gate via (M1.d, M2.d, M1.b, V1.b, M3.b). The layout script turns those vias off and draws them below the channel, and small gate pads get a Metal2 patch. pMOS drawn without their bottom gate contact failed pSD.i, so they keep both. Long single fingers (xst0, l = 0.56 um) take conn_gates 0, because the gate bar reached over the contacts.
