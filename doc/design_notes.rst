@@ -166,9 +166,17 @@ Integration accuracy (C2)
         - tt
         - slow_cold
       * - trapezoidal, reltol 1e-3, trtol 1
-        - cal_tap
+        - cal_tap until this change
         - -2.96%
         - -2.44%
+      * - trapezoidal, reltol 7e-4, trtol 1
+        - none
+        - -2.11%
+        - -1.77%
+      * - trapezoidal, reltol 5e-4, trtol 1
+        - cal_tap
+        - -1.44%
+        - -1.22%
       * - the same, 2 ps steps
         - none
         - -1.90%
@@ -182,11 +190,11 @@ Integration accuracy (C2)
         - -1.30%
         - -1.09%
       * - gear, reltol 1e-4, trtol 7, 2 ps steps
-        - detector, supply and compression benches
+        - supply bench, and the detector and compression benches until this change
         - -8.58%
         - -6.76%
 
-   On the first landed circuit the cal_tap setting read -1.98% (tt) and -1.73% (slow_cold). Gear at trtol 7 loses the detector's rectified output even at 2 ps steps, so the figures of the detector bench that depend on the absolute rectified level (the tap-0 level at rf_out) read low, and the compression bench's output power may read low too. The supply bench divides sideband by carrier, which damping of the same kind leaves about unchanged, but that was not simulated. The cal_tap setting now misses the 2% aim, and the 2 ps cap that would meet it under the pilot would also hold the 1 us wait to 2 ps steps. Both stay open (signoff/pending). On a 20 ns stretch of pilot the 1 ps reference took 212 s, the cal_tap setting 162 s, its 2 ps variant 162 s, gear at trtol 7 324 s and gear at trtol 1 573 s of CPU (first landed circuit, a loaded machine).
+   On the first landed circuit the cal_tap setting read -1.98% (tt) and -1.73% (slow_cold). Gear at trtol 7 loses the detector's rectified output even at 2 ps steps, so the figures of the detector bench that depend on the absolute rectified level (the tap-0 level at rf_out) read low, and the compression bench's output power may read low too. The supply bench divides sideband by carrier, which damping of the same kind leaves about unchanged, but that was not simulated. The rows at reltol 7e-4 and 5e-4 come from scratch copies of this deck on the same circuit, 20 ns of pilot each. cal_tap now integrates at reltol 5e-4, within the 2% aim at both corners, for about a third more time points than at 1e-3 (13.8 against 10.7 thousand in these 20 ns at tt). The detector bench now uses trapezoidal integration at reltol 1e-4 with 1 ps steps (its own comparison is in the failures above), and the compression bench keeps trtol at 1. On a 20 ns stretch of pilot the 1 ps reference took 212 s, the cal_tap setting 162 s, its 2 ps variant 162 s, gear at trtol 7 324 s and gear at trtol 1 573 s of CPU (first landed circuit, a loaded machine).
 
 Crossed corners
    ``make review-crossed`` runs each block's shortest bench once at three corners where process, supply, temperature and passives pull apart, from review/crossed.toml, outside CI: fast_hot_low (ff, 1.14 V, 85 C, fast passives), slow_cold_fast_passives (ss, 1.14 V, -40 C, fast passives) and fast_slow_passives (ff, 1.26 V, -40 C, slow passives). slow_cold, the fourth crossing, is a sign-off corner. The comparator ran at its nominal sample only. Every block worked at every crossing, and every row that these benches feed was met there, including max_gain, which its row holds at the slow corners only.
