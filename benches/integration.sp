@@ -64,11 +64,28 @@ rusage trantime tranpoints
 destroy all
 
 * the calibration bench, whose XSPICE bridges pull trtol down to 1
-option method=trap reltol=1e-3 trtol=1
+option method=trap reltol=5e-4 trtol=1
 tran 50p 20n
 meas tran det_calibration avg v(xtop.det) from=16n to=20n
 let error_pct = 100 * (det_calibration - $reference) / $dv0
 echo "calibration_error_pct = $&error_pct"
+rusage trantime tranpoints
+destroy all
+
+* the calibration bench's earlier settings
+option method=trap reltol=7e-4 trtol=1
+tran 50p 20n
+meas tran det_reltol7 avg v(xtop.det) from=16n to=20n
+let error_pct = 100 * (det_reltol7 - $reference) / $dv0
+echo "reltol7e4_error_pct = $&error_pct"
+rusage trantime tranpoints
+destroy all
+
+option method=trap reltol=1e-3 trtol=1
+tran 50p 20n
+meas tran det_reltol10 avg v(xtop.det) from=16n to=20n
+let error_pct = 100 * (det_reltol10 - $reference) / $dv0
+echo "reltol1e3_error_pct = $&error_pct"
 rusage trantime tranpoints
 destroy all
 
