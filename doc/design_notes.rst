@@ -156,7 +156,7 @@ Design-review runs
 Each run below is a make target, and its figures come from the schematic. The runs of R1 to R6 were made on the first landed circuit, before the band trims, the supply-path changes and the new calibration reference described above, so they record the first design and not the present one. They were also made before vcas got its diode stack in bias_cgm. That change leaves the bias currents as they were but moves vcas (0.94 V at tt against 0.91, 1.06 V at slow_cold against 0.86), so the states and compression figures of the sign-off run in the README differ from these by a few tenths of a dB.
 
 Integration accuracy (C2)
-   ``make review-integration``, on the present circuit: maximum gain, tap 0, the clock running and a -40 dBm pilot at 19 GHz, with the detector output averaged over 16 to 20 ns of pilot. Each setting is compared with trapezoidal integration at reltol 1e-4 and 1 ps steps, and the error is in percent of dV0 (180.6 mV at tt, 196.9 mV at slow_cold).
+   ``make review-integration``, on the circuit as it stood before the new detector bias, the larger comparator latch and the drawn stage 1: maximum gain, tap 0, the clock running and a -40 dBm pilot at 19 GHz, with the detector output averaged over 16 to 20 ns of pilot. Each setting is compared with trapezoidal integration at reltol 1e-4 and 1 ps steps, and the error is in percent of dV0 (180.6 mV at tt, 196.9 mV at slow_cold).
 
    .. list-table::
       :header-rows: 1
