@@ -26,7 +26,7 @@ sim: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-review: review-ladder review-comparator review-detector review-steps review-phase review-compress review-integration
+review: review-ladder review-comparator review-detector review-steps review-phase review-compress review-integration review-integration-detector
 
 # Gain compression at the pilot levels, at every corner
 review-compress: build

@@ -4,11 +4,15 @@ CROSSED := review/crossed.toml
 CROSSINGS := fast_hot_low,slow_cold_fast_passives,fast_slow_passives
 CROSSED_BENCHES := startup stab states ladder comparator
 
-.PHONY: review-integration review-crossed mismatch
+.PHONY: review-integration review-integration-detector review-crossed mismatch
 
 # Detector output under the pilot at each integration setting against a 1 ps reference
 review-integration: build
 	$(SIGNOFF) sim $(CONFIG) integration --corner tt,slow_cold -j 2 --out build/signoff/review-integration
+
+# The detector bench's circuit and setting against 0.5 ps steps
+review-integration-detector: build
+	$(SIGNOFF) sim $(CONFIG) integration_detector --corner tt,slow_cold -j 2 --out build/signoff/review-integration-detector
 
 # Each block's shortest bench at the crossed corners
 review-crossed: build
