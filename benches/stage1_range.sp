@@ -17,7 +17,6 @@ rin rf_src rf_in 50
 xcin rf_in lg_in cap_cmim w=26u l=26u
 xlg lg_in gate1 ind_q10 l=0.55n
 xls1 src1 0 ind_q10 l=0.16n
-cw_gate1 gate1 0 10f
 
 * stage 1 with its tank, codes set below
 vc1_0 code1_0 0 dc 0
@@ -27,7 +26,6 @@ vc1_3 code1_3 0 dc 0
 vc1_4 code1_4 0 dc 0
 xs1 gate1 src1 drain1 vdd vb1 vcas code1_0 code1_1 code1_2 code1_3 code1_4 vdd 0 stage1
 xld1 vdd drain1 ind_q10 l=0.55n
-cw_drain1 drain1 0 15f
 
 * stage 2 at code 31 with its own tank and the output buffer into 50 ohm
 xs2 drain1 drain2 vdd vb2 vcas vdd vdd vdd vdd vdd vdd 0 stage2
