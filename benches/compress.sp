@@ -3,6 +3,10 @@
 .include fixture_max_gain.inc
 .param lref=18u
 
+* Hold trtol at 1. A deck without XSPICE devices gets 7, which at slow_cold read the
+* small-signal gain 0.26 dB low and the output 1-dB point 0.36 dB high.
+.options trtol=1
+
 * supply, source and load
 vdd vdd 0 {vdd}
 vin src 0 dc 0 sin(0 1m 19e9)
