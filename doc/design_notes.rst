@@ -142,7 +142,28 @@ The first stage-1 layout lost 6 dB of range to wiring
    The first drawing extracted to 12.7 dB of coarse range and -6.7 dB of gain at code 31. The output net carried 229 fF and the cascode node 255 fF of wiring, 98 fF of it from the cascode node to the output, which feeds current past the steering and turned the phase by 35 degrees from code 31 to code 0. Adding 33 fF from casc to out in the schematic reproduced it. Outputs now leave the array upward to the bus nearest their row, the trims sit at the array ends, and the CG fingers are contacted over half their width with staggered landings. The coupling is now 19 fF, the output carries 52 fF, the cascode node 105 fF and the dump 67 fF, and ``signoff run signoff/stage1.toml`` reads 18.40 to 18.47 dB of coarse range on the extracted layout at the four corners. Most of what is left comes from the generated contact columns of the 2 um fingers.
 
 The drawn stage 1 detunes Ld1 in the whole circuit
-   The 52 fF on the stage-1 output is far above the 15 fF wire estimate at drain1, so the Ld1 tank tunes lower and G(31,31) falls by about 6 dB. The states bench with the drawn stage 1 (a scratch copy of the sign-off configuration with stage 1's layout) read gain_max_db 3.82 dB at tt and 1.16 dB at slow against 4, with phase 5.8 to 6.3 degrees rms and band_step_rms 0.151 and 0.171 dB. Ld1 of 0.40 nH brought gain_max_db back to 7.21 (tt) and 4.55 dB (slow), but band_step_rms then read 0.230 dB at slow. The whole-circuit benches therefore still simulate the stage-1 schematic, and retuning the stage for its drawn parasitics is open.
+   The 52 fF on the stage-1 output is far above the 15 fF wire estimate at drain1, so the Ld1 tank tuned lower and G(31,31) fell by about 4.6 dB. With the extracted stage 1 (a [[cell]] entry with its layout in the whole-circuit configuration) and Ld1 at 0.55 nH, the states bench read gain_max_db 5.09 dB at tt. Ld1 alone could not restore it: 0.40 nH gave 6.46 dB at slow but band_step_rms 0.268 dB, and 0.45 nH gave 4.64 dB and 0.203 dB. Ld1 is 0.45 nH, with the trims below.
+
+The bit-3 and bit-4 trims over-trimmed on the extraction
+   With the tank nearer the band, each dumping pair's trim loaded the tank more than the pair's own device had. At slow with 0.45 nH, codes with bit 4 dumping read 0.15 dB low at 17.7 GHz and 0.09 dB high at 21.2 GHz against 19 GHz and code 31, and bit 3 did the same at about 0.1 dB. The bit-4 branch was scaled to 0.65 (MIM 2.47 um, switch 2.33 um) and the bit-3 branch to about 0.85 (the smallest MIM, switch 2.18 um), in the schematic and in the layout script. band_step_rms at slow fell from 0.203 to 0.132 dB, and coarse_range of the stage alone to 18.19 to 18.27 dB.
+
+The drawn array couples its cascode node to the output
+   The extraction holds 19 fF from the cascode node to the output inside the array. It adds a quadrature current of about 0.4 of the signal at code 0, so the phase rms of the selected states rose from about 1 to 5.2 to 6.8 degrees, and stage-1 codes 0 to 4 rise by 0.2 to 0.26 dB from 17.7 to 21.2 GHz. It is left as it is: the phase row keeps 1.2 degrees of margin at slow_cold, and a neutralising capacitor to gate1 would make the input match move with the code.
+
+The extracted stage 1 is too costly for the calibration bench
+   Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The whole-circuit configuration therefore simulates the stage-1 schematic, with the extracted wiring of gate1 (23 fF) and drain1 (52 fF) on its top-level nets. That copy misses the coupling above, so it reads the phase rms near 1 degree and the band steps differently from the extraction (README). The item is open.
+
+Rows not met after three attempts
+---------------------------------
+
+Offset at tap 0 and tap 7 (comparator bench, ten samples)
+   From 3.69% and 4.41% of dV0 at tt (2.06% and 2.76% at slow_cold) the rows went to 2.73% and 3.42% at tt and 1.66% and 2.20% at slow_cold. Attempts, each a ``signoff sim signoff/omesteer.toml comparator --samples 10`` run or a shorter one on the samples named: a 5 um comparator tail with the latch at twice its area (3.69 to 2.73% at tap 0, tt, kept), 400 fF input filters on det and tap (seven samples, the two outliers unchanged at +8.05 and -8.07 mV), a latch nMOS four times larger (four samples, offsets the same to 0.01 mV), an input pair four times larger (128/0.5 um with a 20 um tail, eight samples, 3.11%) and an input pair halved (larger offsets). The two outlier samples are not explained.
+
+Tap-0 level at slow
+   Tap 0 lies at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger.
+
+CPU time of the sign-off
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps (below).
 
 Checks of the simulation set-up
 -------------------------------
