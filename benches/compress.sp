@@ -3,9 +3,10 @@
 .include fixture_max_gain.inc
 .param lref=18u
 
-* Hold trtol at 1. A deck without XSPICE devices gets 7, which at slow_cold read the
-* small-signal gain 0.26 dB low and the output 1-dB point 0.36 dB high.
-.options trtol=1
+* Integrate trapezoidally at 1 ps steps. Gear damped the 19 GHz output: at tt it read
+* the small-signal gain 0.14 dB and the 1-dB point 0.33 dB off a 0.5 ps reference even
+* at trtol 1, where 1 ps steps read within 0.02 dB.
+.options method=trap reltol=1e-4 trtol=1
 
 * supply, source and load
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ let index = 0
 foreach pin -56 -48 -40 -32 -28 -26 -24 -23 -22 -21 -20 -19 -18 -16 -14
   let amplitude = sqrt(8*50*1e-3*10^($pin/10))
   alter vin sin = [ 0 $&amplitude 19e9 ]
-  tran 2p 1.5n 0 2p
+  tran 1p 1.5n 0 1p
   linearize v(rf_out)
   set file = "compress_{$&index}.txt"
   wrdata $file v(rf_out)

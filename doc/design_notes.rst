@@ -153,6 +153,9 @@ The drawn array couples its cascode node to the output
 The extracted stage 1 is too costly for the calibration bench
    Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The whole-circuit configuration therefore simulates the stage-1 schematic, with the extracted wiring of gate1 (23 fF) and drain1 (52 fF) on its top-level nets. That copy misses the coupling above, so it reads the phase rms near 1 degree and the band steps differently from the extraction (README). The item is open.
 
+Gear damped the output in the compression bench
+   The compression bench ran the sign-off default, gear at reltol 1e-4 with 2 ps steps, and trtol 7. At slow_cold, trtol 1 moved the 1-dB point by 0.36 dB and the small-signal gain by 0.26 dB (on the extracted stage 1). On the present circuit at tt, against trapezoidal integration with 0.5 ps steps (small-signal gain 12.673 dB, compression at the top pilot window 0.666 dB, output 1-dB point -6.524 dBm), gear at trtol 1 still read 12.537 dB, 0.548 dB and -6.192 dBm, while trapezoidal integration with 1 ps steps read 12.663 dB, 0.660 dB and -6.504 dBm in 314 CPU s against 381. The bench now integrates trapezoidally at 1 ps (scratch copies of the bench for the other two settings). The supply bench divides sideband by carrier: trtol 1 moved its figure by 0.075 dB at slow_cold, and it keeps its setting.
+
 Rows not met after three attempts
 ---------------------------------
 
@@ -163,7 +166,7 @@ Tap-0 level at slow
    Tap 0 lies at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger.
 
 CPU time of the sign-off
-   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps (below).
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above).
 
 Checks of the simulation set-up
 -------------------------------
