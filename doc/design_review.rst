@@ -111,12 +111,12 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C1
      - The sign-off run was taken at 87 CPU minutes on one machine (cal_tap 16 to 19 a corner) while the project's own table gave 68 for cal_tap alone. The extracted stage 1, the mismatch rows and the model will add to it, and a slower or 2-core machine must still finish inside CI's two hours.
      - Threatens CI
-     - Each bench's CPU time was measured again on this machine with one ngspice thread, and the earlier 68 minutes for cal_tap was confirmed here (63.7 minutes), which points at a faster machine for the 87 minutes. The calibration bench now drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third with the same err_db (-0.097 dB at tt), and the compression sweep takes 15 levels instead of 22. The sum over one sign-off run is still above 200 CPU minutes on this machine (README), and it stays on the open items.
+     - Each bench's CPU time was measured again on this machine with one ngspice thread (README). The calibration bench drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third. A profile of the run showed that the detector pair's non-quasi-static model sets the time steps under the pilot, and that points per nanosecond grow with the pilot level (design notes). cal_ctrl now starts each comparison when pilot_ack rises, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The detector bench was rebuilt around the measurement (122 plus 44 ns of pilot, the comparator replaced by its input capacitance) and takes 6 to 9 CPU minutes a corner instead of about 20, the comparator bench about 1 a sample, and the compression bench about 5 a corner at an accurate setting. cal_tap still takes 50 to 60 CPU minutes a corner at the integration that C2 asks for, and the extracted stage 1 would take it past its time limit, so the sum stays above 200 CPU minutes and open.
      - CPU time of every bench at one corner in the README, and their sum over one ``signoff run``
    * - C2
      - Looser integration (trtol of 7) ran cal_tap's static case 2.2 times faster but read the detector 9% of its swing low.
      - Would hide calibration error
-     - trtol stays at its default. ngspice lowers it to 1 only in decks that hold an XSPICE device, so cal_tap runs at 1 and the other transient decks at 7. Against trapezoidal integration at reltol 1e-4 with 1 ps steps, cal_tap's setting (trapezoidal, reltol 1e-3) reads the detector 3.0% (tt) and 2.4% (slow_cold) of dV0 low on the present circuit, outside both 2% and the 1% that this case asks for. The sign-off default at trtol 7 (gear, reltol 1e-4), which the detector, supply and compression benches run with 2 ps steps, reads 8.6% low. Neither is fixed yet, and both are open items. Figures of every setting are in the design notes.
+     - trtol stays at its default, and cal_tap, the detector bench and the compression bench now read within 2% of dV0, or 0.02 dB, of a tight reference: cal_tap integrates at reltol 5e-4 (-1.44% at tt, -1.22% at slow_cold against 1 ps steps), the detector bench trapezoidally at 1 ps steps (-0.61% and -0.50% against 0.5 ps), and the compression bench trapezoidally at 1 ps steps (within 0.02 dB of 0.5 ps). Gear damps the 19 GHz signal even at trtol 1 and small steps. The supply bench keeps gear, because its sideband-to-carrier ratio moved by 0.075 dB at trtol 1. The 1% of this case is met by the detector and compression benches, not by cal_tap (design notes, C2 table).
      - ``make review-integration``
    * - C3
      - The states that an ideal comparator picks at 19 GHz were 0.28 dB (tt) to 0.36 dB (slow_cold) rms off the ladder at the band edges, against 0.22 dB for spread and quantization. Stage 2 had no admittance trim and its phase moved 9.7 degrees over its code.
@@ -126,12 +126,12 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C4
      - Comparator offset 4.5 mV sigma and detector pair 5.3 mV, about 4% of dV0 against 2%. The kickback left at the decision was -5.7 to -10.2 mV on tap 0 alone, because tap 0 was the lref node with the source's capacitance.
      - Blocks gain-step rms
-     - Rows of the project's own hold the offset referred to the detector at tap 0 and tap 7 (sigma at most 2% and mean within 1% of dV0, ten samples at tt and slow_cold). lref now enters the ladder through a common-gate pMOS and tap 0 has its own switch, so the bench's lref capacitance is off the comparator input and every tap sees the same network. The StrongARM pair is 32/0.5 um. The detector and replica gates take separate filtered bias from vbdet. The clean-clone sign-off run reads a sigma of 3.7% (tap 0) and 4.4% (tap 7) of dV0 at tt and 2.1% and 2.8% at slow_cold, with means of -0.76% and -0.27% at tt and -0.54% and +1.13% at slow_cold. The sigma rows and the tap-7 mean at slow_cold stay open. Most of the spread is the detector pair's imbalance, and a larger pair needs about twice the driver current.
+     - Rows of the project's own hold the offset referred to the detector at tap 0 and tap 7 (sigma at most 2% and mean within 1% of dV0, ten samples at tt and slow_cold). lref enters the ladder through a common-gate pMOS and tap 0 has its own switch, so every tap sees the same network. The detector and replica gates take separate filtered bias from vbdet, lifted 24 mV by a divider that halves the quiet current and with it the pair imbalance, and the StrongARM latch has twice its area on a 5 um tail. The comparator bench reads a sigma of 2.73% (tap 0) and 3.42% (tap 7) of dV0 at tt and 1.66% and 2.20% at slow_cold, with every mean within 0.7%. The sigma rows at tt and tap 7 at slow_cold stay open after the attempts in the design notes.
      - comparator bench with ten mismatch samples at tt and slow_cold
    * - C5
      - The tap-0 level at slow (-20.65 dBm) lay above the detector law's knee, settling missed 1% of dV0 in the slot at three corners with a slow tail, and the replica output moved by up to 5 mV with the detector's history.
      - Eats gain-step margin
-     - Rows of the project's own hold the tap spacing referred to output power (0.5 dB within 0.05 dB), the settling in the slot (1% of dV0) and the tap shift after the strongest pilot (0.5% of dV0) at every corner. The shared pair bias node, which moved the replica under a strong pilot, is gone. Each gate has its own 5.2 kohm and 150 fF from a stiff vbdet, and the replica now moves by 0.5 mV instead of 4.3 mV. The clean-clone sign-off run reads a tap shift of 0.29 to 0.49% of dV0 (met), a tap spacing error of 0.042 dB at three corners and 0.070 dB at slow_cold, and settling of 0.47 to 0.88% at tt and fast but 1.39% at slow and 1.36% at slow_cold. Tap 0 lies at -24.05 dBm at tt and -20.86 dBm at slow, still outside the -24 +- 3 dBm window there. The settling, the spacing at slow_cold and the tap-0 level stay open.
+     - Rows of the project's own hold the tap spacing referred to output power (0.5 dB within 0.05 dB), the settling in the slot (1% of dV0) and the tap shift after the strongest pilot (0.5% of dV0) at every corner. The shared pair bias is gone, and the slow tail came from the pair gate's bias resistor (21 kohm and 320 fF), now 7 kohm. The detector bench reads a spacing error of 0.027 to 0.047 dB, settling of 0.49 to 0.96% and a tap shift of 0.10 to 0.34% at the four corners, all met. Tap 0 lies at -23.57 dBm at tt but -20.41 dBm at slow, outside the -24 +- 3 dBm window, after three attempts (design notes).
      - detector bench at every corner
    * - C6
      - supply_sideband read -34.3 dBc at slow_cold against -35.
@@ -141,7 +141,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C7
      - mu_min of 1.078 at fast came from four states only, before extraction.
      - Stability margin unknown
-     - The stab bench walks 124 states (every code 1 at code 2 of 0 and 31, every code 2 at code 1 of 0 and 31). The clean-clone sign-off run reads a least mu of 1.099 (tt), 1.128 (slow), 1.138 (slow_cold) and 1.078 (fast), each at 0.5 GHz, where every state gives the same figure. Above 2 GHz the least mu is 1.46 or more. The extracted stage 1 is not in this run yet.
+     - The stab bench walks 124 states (every code 1 at code 2 of 0 and 31, every code 2 at code 1 of 0 and 31) and reads a least mu of 1.078 to 1.138, each at 0.5 GHz, where every state gives the same figure, and 1.44 or more above 2 GHz. With the extracted stage 1 in place of its schematic it read the same least mu at the four corners (design notes).
      - stab bench at every corner
    * - C8
      - vbdet was built and biased in bias_cgm but drove nothing.
