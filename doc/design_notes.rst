@@ -156,6 +156,9 @@ The extracted stage 1 is too costly for the calibration bench
 Gear damped the output in the compression bench
    The compression bench ran the sign-off default, gear at reltol 1e-4 with 2 ps steps, and trtol 7. At slow_cold, trtol 1 moved the 1-dB point by 0.36 dB and the small-signal gain by 0.26 dB (on the extracted stage 1). On the present circuit at tt, against trapezoidal integration with 0.5 ps steps (small-signal gain 12.673 dB, compression at the top pilot window 0.666 dB, output 1-dB point -6.524 dBm), gear at trtol 1 still read 12.537 dB, 0.548 dB and -6.192 dBm, while trapezoidal integration with 1 ps steps read 12.663 dB, 0.660 dB and -6.504 dBm in 314 CPU s against 381. The bench now integrates trapezoidally at 1 ps (scratch copies of the bench for the other two settings). The supply bench divides sideband by carrier: trtol 1 moved its figure by 0.075 dB at slow_cold, and it keeps its setting.
 
+The level set no longer reaches tap 0 at slow
+   In the clean-clone sign-off run of this change, cal_tap at slow raised the pilot six times without the output crossing tap 0, so cal_ctrl set cal_fail and no entry was stored. The highest pilot of the level set is -32 dBm at the input, so tap 0 can be reached only where G(31,31) is at least 32 dB above the tap-0 level at rf_out. At slow, tap 0 now lies at -20.41 dBm (detector bench), 0.45 dB higher than before because the lifted pair bias costs sensitivity there, and G(31,31) is 10.37 dB (compression bench), about 1.2 dB lower than before because Ld1 and the trims are now tuned for the drawn stage 1. The sum falls 1.2 dB short. At tt the search stored entry 0 at -0.145 dB. Bringing tap 0 to the -24 +- 3 dBm aim at slow (open item tap0-level) mends both.
+
 Rows not met after three attempts
 ---------------------------------
 
