@@ -121,7 +121,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C3
      - The states that an ideal comparator picks at 19 GHz were 0.28 dB (tt) to 0.36 dB (slow_cold) rms off the ladder at the band edges, against 0.22 dB for spread and quantization. Stage 2 had no admittance trim and its phase moved 9.7 degrees over its code.
      - Blocks gain-step rms
-     - A row of the project's own, band_step_rms, at most 0.22 dB at every corner. Stage 2 became a finer stage of about 3.3 dB with trims on bits 3 and 4, every bit of stage 1 got a trim, and a 317 ohm rppd damps Ld2. The clean-clone sign-off run reads 0.12 to 0.16 dB on the row, and stage 2 moves by 0.2 degrees over its code (states bench at tt before the detector changes).
+     - A row of the project's own, band_step_rms, at most 0.22 dB at every corner. Stage 2 became a finer stage of about 3.3 dB with trims on bits 3 and 4, every bit of stage 1 got a trim, and a 317 ohm rppd damps Ld2. With the drawn stage 1, Ld1 is 0.45 nH and the stage-1 bit-3 and bit-4 trims are smaller. The extracted stage 1 reads 0.112 to 0.172 dB at the four corners, and the sign-off run, on the stage-1 schematic with the extracted wiring of its input and output, 0.158 to 0.216 dB.
      - states bench (``band_step_rms_db``) at every corner
    * - C4
      - Comparator offset 4.5 mV sigma and detector pair 5.3 mV, about 4% of dV0 against 2%. The kickback left at the decision was -5.7 to -10.2 mV on tap 0 alone, because tap 0 was the lref node with the source's capacitance.
@@ -136,7 +136,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C6
      - supply_sideband read -34.3 dBc at slow_cold against -35.
      - Binding row unmet
-     - The path was traced block by block (design notes). The stage-2 gate followed the supply through the interstage MIM and its 10 kohm bias resistor. The rail pMOS of vcas was made smaller so that vp follows vdd, vb1 and vb2 got MIMs, the follower sink mirror is filtered at its pMOS gate, and the stage-2 gate resistor is 3.1 kohm. The clean-clone sign-off run reads -40.94 dBc at slow and -37.99 dBc at slow_cold, at least 1 dB inside the row.
+     - The path was traced block by block (design notes). The stage-2 gate followed the supply through the interstage MIM and its 10 kohm bias resistor. The rail pMOS of vcas was made smaller so that vp follows vdd, vb1 and vb2 got MIMs, the follower sink mirror is filtered at its pMOS gate, and the stage-2 gate resistor is 3.1 kohm. The sign-off run reads -40.87 dBc at slow and -38.03 dBc at slow_cold, and the extracted stage 1 -41.22 and -38.43 dBc, at least 3 dB inside the row.
      - supply bench at slow and slow_cold
    * - C7
      - mu_min of 1.078 at fast came from four states only, before extraction.

@@ -16,35 +16,35 @@ Each stage is an sg13_lv nMOS cascode whose common-gate device is split into a m
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/omesteer.toml` that `.ci/run` made on a clean clone of this change. It runs each bench at the corners that its row names: tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Rows marked (own) are the project's own, held beside the specification's.
+Every figure below comes from the schematic, in the run `signoff run signoff/omesteer.toml` that `.ci/run` made on a clean clone of this change. Stage 1 is simulated from its schematic with the wiring of its extraction on gate1 and drain1 (see "Stage 1 drawn" for the figures with its extraction). Each bench runs at the corners that its row names: tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Rows marked (own) are the project's own, held beside the specification's.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | 0.064 | -0.043 | -0.061 | -0.102 |
-| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 27.49 |  |  |  |
-| Raw gain range at 19 GHz (states) | at least 16.5 dB | 22.03 | 22.17 | 22.50 | 21.85 |
-| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 7.46 | 9.21 |  |
-| RMS phase of the 32 selected states at 19 GHz, worst placement (states) | at most 8 degrees | 1.04 | 1.04 | 1.18 | 1.08 |
-| Worst input reflection, every state, 17.7 to 21.2 GHz (states) | at most -7 dB | -11.65 | -10.89 | -12.02 | -12.42 |
-| RMS step error of the states picked at 19 GHz, worst of band and placement (states, own) | at most 0.22 dB | 0.118 | 0.153 | 0.158 | 0.123 |
+| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.145 | cal_fail (unmet) | @SC@ | @FA@ |
+| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 28.05 |  |  |  |
+| Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.65 | 21.75 | 22.00 | 21.52 |
+| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 6.28 | 8.13 |  |
+| RMS phase of the 32 selected states at 19 GHz, worst placement (states) | at most 8 degrees | 1.02 | 1.01 | 1.09 | 1.07 |
+| Worst input reflection, every state, 17.7 to 21.2 GHz (states) | at most -7 dB | -11.08 | -10.40 | -11.69 | -11.67 |
+| RMS step error of the states picked at 19 GHz, worst of band and placement (states, own) | at most 0.22 dB | 0.195 | 0.181 | 0.158 | 0.216 |
 | Least mu from 0.5 to 60 GHz over 124 states (stab) | at least 1 | 1.099 | 1.128 | 1.138 | 1.078 |
 | Bias start-up to 2% of final current after a 100 ns ramp (startup) | at most 1000 ns | 212 | 271 | 268 | 158 |
-| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -40.94 | -37.99 |  |
-| Offset at tap 0 referred to the detector, sigma of ten samples (comparator, own) | at most 2% of dV0 | 3.69 (unmet) |  | 2.06 (unmet) |  |
-| Offset at tap 0, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.76 |  | -0.54 |  |
-| Offset at tap 7, sigma of ten samples (comparator, own) | at most 2% of dV0 | 4.41 (unmet) |  | 2.76 (unmet) |  |
-| Offset at tap 7, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.27 |  | +1.13 (unmet) |  |
-| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.042 | 0.042 | 0.070 (unmet) | 0.042 |
-| Detector settling error in its slot (detector, own) | at most 1% of dV0 | 0.88 | 1.39 (unmet) | 1.36 (unmet) | 0.47 |
-| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.31 | 0.39 | 0.29 | 0.49 |
-| Noise figure at maximum gain, 19 GHz (noise, stretch) | at most 8 dB | 4.14 | 5.39 | 3.53 | 3.24 |
-| Output 1-dB compression point at 19 GHz (compress, stretch) | at least -5 dBm | -5.64 (unmet) | -6.12 (unmet) | -7.50 (unmet) | -5.47 (unmet) |
+| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -40.87 | -38.03 |  |
+| Offset at tap 0 referred to the detector, sigma of ten samples (comparator, own) | at most 2% of dV0 | 2.73 (unmet) |  | 1.66 |  |
+| Offset at tap 0, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.69 |  | -0.57 |  |
+| Offset at tap 7, sigma of ten samples (comparator, own) | at most 2% of dV0 | 3.42 (unmet) |  | 2.20 (unmet) |  |
+| Offset at tap 7, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.29 |  | +0.49 |  |
+| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.036 | 0.027 | 0.028 | 0.047 |
+| Detector settling error in its slot (detector, own) | at most 1% of dV0 | 0.86 | 0.49 | 0.96 | 0.91 |
+| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.20 | 0.11 | 0.10 | 0.34 |
+| Noise figure at maximum gain, 19 GHz (noise, stretch) | at most 8 dB | 4.46 | 5.82 | 3.80 | 3.50 |
+| Output 1-dB compression point at 19 GHz (compress, stretch) | at least -5 dBm | -6.50 (unmet) | -7.17 (unmet) | -8.17 (unmet) | -6.27 (unmet) |
 | RMS gain-step error after calibration (model) | at most 0.4 dB | not built yet | | | |
 | Model against transistors at the 32 selected states (model) | at most 0.3 dB | not built yet | | | |
 
-At every corner the logic waited, asked for the pilot, set the level and stored entry 0 without cal_fail. The level set and the search took 0.46 (fast) to 0.59 us (tt) of pilot. The power row is held at tt only, and the other corners (25.17 mW at slow, 17.15 mW at slow_cold, 28.29 mW at fast) are printed for the record. The whole analog top draws 22.9 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. The output 1-dB point, a stretch row, now misses at every corner, and the cause was not analysed.
+At tt the logic waited, asked for the pilot, set the level and stored entry 0 after 0.42 us of pilot. At slow the level set ended after six raises without reaching tap 0, and cal_fail was set: tap 0 lies at -20.41 dBm at rf_out there, and G(31,31) (10.37 dB) is too low for the highest pilot of -32 dBm to reach it (design notes). @OTHERS@ The whole analog top draws 23.3 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.44 (slow) to 0.85 dB (slow_cold) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner.
 
-Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. Own rows that are unmet there: the offset sigma at tap 0 and tap 7, the tap-7 offset mean at slow_cold, the detector settling at slow and slow_cold, and the tap spacing at slow_cold. The detector bench runs with gear integration, which reads the rectified output about 8% of dV0 low (design notes), so its absolute levels carry that error.
+Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps and reads within 0.61% of dV0 of 0.5 ps steps (design notes).
 
 ### Stage 1 drawn
 
@@ -77,24 +77,25 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 
 | Bench | CPU time at one corner | Runs in one `signoff run` | Note |
 |---|---|---|---|
-| cal_tap | 48 min (tt) | 4 | CPU time of its ngspice process in the clean-clone run, eight runs at a time; 41.8 min with /usr/bin/time before the band and detector changes, which cost one more pilot raise, and 63.7 min before the bench drove its pins through resistors and solved with KLU |
-| detector | 19 to 22 min | 4 | 19.3 min at tt with /usr/bin/time, about 22 for its ngspice process in the clean-clone run; 212 ns of the detector under a pilot at 2 ps steps |
-| comparator | 1.5 min (tt) | 20 | ten mismatch samples at tt and at slow_cold |
-| compress | 4.5 min (tt) | 4 | 15 input levels of 1.5 ns each |
-| supply | 4.8 min (slow_cold) | 2 | 25 ns at 2 ps steps |
-| states | 2.7 min (tt) | 4 | 1024 states, 36 frequencies each |
-| stab | 34 s (tt) | 4 | 124 states |
-| startup | 17 s (tt) | 4 | |
+| cal_tap | 60 min (tt) | 4 | before the detector and stage-1 changes of this change, at reltol 5e-4; @CALTAP@ |
+| detector | 6 to 9 min | 4 | 340 s (slow) to 546 s (slow_cold); 122 ns and 44 ns of pilot at 1 ps steps |
+| comparator | 48 to 69 s | 20 | ten mismatch samples at tt and at slow_cold |
+| compress | 5.2 min (tt) | 4 | 15 input levels of 1.5 ns at 1 ps steps |
+| supply | 9 to 14 min | 2 | 539 s (slow) and 834 s (slow_cold), on a heavily loaded machine |
+| states | 3.1 min (tt) | 4 | 1024 states, 36 frequencies each |
+| stab | 65 s (tt) | 4 | 124 states |
+| startup | 46 s (tt) | 4 | |
 | noise | 2 s (tt) | 4 | |
+| faults | about 13 min | 1 | the band-step fault reruns the states bench at four corners, the layout fault reruns LVS |
 | stage1 configuration | 59 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
 
-One whole `signoff run signoff/omesteer.toml` therefore adds up to about 330 CPU minutes on this machine (the two clean-clone `.ci/run` runs of this change took 334 and 352 CPU minutes, and 56 and 55 minutes of wall time on 8 cores), over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap (about 190 of them), the detector bench (about 80) and the comparator samples (about 29) carry most of it. The item is open in signoff/pending. The calibration bench already dropped a third of its time: its code and tap pins are driven through 2 kohm instead of kit buffers, and it solves with KLU. Its integration is not loosened to save more, because the design notes show that looser settings read the detector several percent low.
+One whole `signoff run signoff/omesteer.toml` therefore adds up to about 350 CPU minutes on this machine, over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 220 of them. Under the pilot its time steps are set by the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
 
 ## Set-up
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Magic, Python 3 with numpy, pytest and the klayout module, GNU make, and `signoff`, the sign-off command that the project needs. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending.
 
-Run the main job, the whole circuit calibrating one tap at typical (about 48 CPU minutes):
+Run the main job, the whole circuit calibrating one tap at typical (about an hour of CPU time):
 
     make calibrate
 
@@ -102,4 +103,6 @@ Run the tests (measurement scripts, the layout's resistor marker and the Icarus 
 
     make test
 
-`make sim BENCH=states CORNER=tt` runs one bench at one corner. `make signoff` runs the whole sign-off of the circuit, which CI runs on every configuration in signoff/ (omesteer and stage1). `make layout` draws stage 1, and `make layout-drc`, `layout-lvs` and `layout-extract` check it. The design-review runs are `make review-ladder`, `review-comparator`, `review-detector`, `review-steps`, `review-phase`, `review-compress` and `review-integration`. Two long runs stay outside CI: `make review-crossed` runs each block's shortest bench at the crossed corners, and `make mismatch` runs cal_tap at tt with three fixed mismatch seeds.
+`signoff run` also plants two faults from tests/faults/ in a copy of the project: stage 2's bit-2 gates swapped, which the band-step row must catch, and a trim switch of the stage-1 layout on the wrong code net, which LVS must catch.
+
+`make sim BENCH=states CORNER=tt` runs one bench at one corner. `make signoff` runs the whole sign-off of the circuit, which CI runs on every configuration in signoff/ (omesteer and stage1). `make layout` draws stage 1, and `make layout-drc`, `layout-lvs` and `layout-extract` check it. The design-review runs are `make review-ladder`, `review-comparator`, `review-detector`, `review-steps`, `review-phase`, `review-compress`, `review-integration` and `review-integration-detector`. Two long runs stay outside CI: `make review-crossed` runs each block's shortest bench at the crossed corners, and `make mismatch` runs cal_tap at tt with three fixed mismatch seeds.
