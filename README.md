@@ -20,7 +20,7 @@ Every figure below comes from the schematic, in the run `signoff run signoff/ome
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.145 | cal_fail (unmet) | @SC@ | @FA@ |
+| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.145 | cal_fail (unmet) | +0.024 | -0.118 |
 | Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 28.05 |  |  |  |
 | Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.65 | 21.75 | 22.00 | 21.52 |
 | Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 6.28 | 8.13 |  |
@@ -42,7 +42,7 @@ Every figure below comes from the schematic, in the run `signoff run signoff/ome
 | RMS gain-step error after calibration (model) | at most 0.4 dB | not built yet | | | |
 | Model against transistors at the 32 selected states (model) | at most 0.3 dB | not built yet | | | |
 
-At tt the logic waited, asked for the pilot, set the level and stored entry 0 after 0.42 us of pilot. At slow the level set ended after six raises without reaching tap 0, and cal_fail was set: tap 0 lies at -20.41 dBm at rf_out there, and G(31,31) (10.37 dB) is too low for the highest pilot of -32 dBm to reach it (design notes). @OTHERS@ The whole analog top draws 23.3 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.44 (slow) to 0.85 dB (slow_cold) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner.
+At tt, slow_cold and fast the logic waited, asked for the pilot, set the level and stored entry 0 after 0.42, 0.60 and 0.61 us of pilot. At slow the level set ended after six raises without reaching tap 0, and cal_fail was set: tap 0 lies at -20.41 dBm at rf_out there, and G(31,31) (10.37 dB) is too low for the highest pilot of -32 dBm to reach it (design notes). The whole analog top draws 23.3 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.44 (slow) to 0.85 dB (slow_cold) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner.
 
 Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps and reads within 0.61% of dV0 of 0.5 ps steps (design notes).
 
@@ -52,7 +52,7 @@ Stage 1 is laid out by one Magic script (layout/stage1.tcl, `make layout`) from 
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Coarse range at 19 GHz, code 31 minus code 0, extracted (stage1_range) | at least 15.5 dB | 18.48 | 18.41 | 18.45 | 18.46 |
+| Coarse range at 19 GHz, code 31 minus code 0, extracted (stage1_range) | at least 15.5 dB | 18.26 | 18.19 | 18.27 | 18.25 |
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
@@ -77,7 +77,7 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 
 | Bench | CPU time at one corner | Runs in one `signoff run` | Note |
 |---|---|---|---|
-| cal_tap | 60 min (tt) | 4 | before the detector and stage-1 changes of this change, at reltol 5e-4; @CALTAP@ |
+| cal_tap | 60 min (tt) | 4 | before the detector and stage-1 changes of this change, at reltol 5e-4; in the clean-clone run of this change it took about 27 min of wall time at tt, 47 min at fast and about 52 min at slow_cold, eight runs at a time |
 | detector | 6 to 9 min | 4 | 340 s (slow) to 546 s (slow_cold); 122 ns and 44 ns of pilot at 1 ps steps |
 | comparator | 48 to 69 s | 20 | ten mismatch samples at tt and at slow_cold |
 | compress | 5.2 min (tt) | 4 | 15 input levels of 1.5 ns at 1 ps steps |
@@ -89,7 +89,7 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 | faults | about 13 min | 1 | the band-step fault reruns the states bench at four corners, the layout fault reruns LVS |
 | stage1 configuration | 59 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
 
-One whole `signoff run signoff/omesteer.toml` therefore adds up to about 350 CPU minutes on this machine, over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 220 of them. Under the pilot its time steps are set by the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
+These figures add up to about 350 CPU minutes for one whole `signoff run signoff/omesteer.toml`, but the clean-clone `.ci/run` of this change, on an otherwise idle machine, took 231 CPU minutes in all (54 minutes of wall time on 8 cores), so the figures above read high. Both are over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 220 of them. Under the pilot its time steps are set by the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
 
 ## Set-up
 
