@@ -33,3 +33,14 @@ layout-lvs: layout
 
 layout-extract: layout
 	$(SIGNOFF) extract $(STAGE1_CONFIG) stage1
+
+# Merge the parallel fingers of the extraction, which the whole-circuit benches simulate.
+# signoff's own extraction gives one device a finger, and that costs the long benches
+# more than twice the time.
+MERGED_DIR := build/extracted_merged
+
+build: $(MERGED_DIR)/stage1.spice
+
+$(MERGED_DIR)/stage1.spice: $(LAYOUT_DIR)/stage1.gds spice/stage1.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract $(STAGE1_CONFIG) stage1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/stage1.spice $@
