@@ -19,11 +19,9 @@ xcin rf_in lg_in cap_cmim w=26u l=26u  $ 1 pF, 8 ohm at 19 GHz
 xlg lg_in gate1 ind_q10 l=0.55n  $ tunes out the gate capacitance over the band
 xls1 src1 vss ind_q10 l=0.16n  $ sets the real part near 40 ohm, S11 below -11 dB
 
-* Stage 1, dump to the supply. The wiring of the drawn stage on gate1 and drain1 is
-* taken from its extraction until the whole circuit simulates the extracted stage.
+* Stage 1, dump to the supply. gate1 and drain1 get no wire estimate, because the
+* extraction of the drawn stage carries their wiring.
 xs1 gate1 src1 drain1 vdd vb1 vcas code1_0 code1_1 code1_2 code1_3 code1_4 vdd vss stage1
-cw_gate1 gate1 vss 23f  $ extracted wiring of the drawn stage 1
-cw_drain1 drain1 vss 52f  $ extracted wiring of the drawn stage 1
 xld1 vdd drain1 ind_q10 l=0.45n  $ tuned well below the band, where the steps change least over it
 
 * stage 2, dump to the supply
