@@ -50,8 +50,7 @@ class Finger:
         for key in ("w", "l") + AREAS:
             if key not in self.parameters:
                 raise NetlistError(f"no {key} on device line: {line}")
-        self.width = value(self.parameters.pop("w"))
-        self.fingers = int(value(self.parameters.pop("ng", "1")))
+        self.copies = value(self.parameters.pop("m", "1"))
         self.areas = {key: value(self.parameters.pop(key)) for key in AREAS}
 
     def fixed_areas(self):
@@ -59,9 +58,8 @@ class Finger:
         return all(self.areas[key] > 0 for key in AREAS)
 
     def key(self):
-        width_each = round(self.width / self.fingers * 1e9)
         others = tuple(sorted(self.parameters.items()))
-        return (self.model, self.gate, self.body, frozenset((self.drain, self.source)), width_each, others)
+        return (self.model, self.gate, self.body, frozenset((self.drain, self.source)), others)
 
     def oriented(self, drain, source):
         """Areas with drain and source named as in the first finger of its group."""
@@ -71,17 +69,21 @@ class Finger:
 
 
 def merged_line(group):
+    """One device of the group's finger size with m copies and the mean areas of its fingers.
+
+    The kit divides the outer gate fringe by ng, so a device of ng fingers has less gate
+    capacitance than as many single fingers. Copies made with m keep each finger's own.
+    """
     first = group[0]
-    width = sum(finger.width for finger in group)
-    fingers = sum(finger.fingers for finger in group)
+    copies = sum(finger.copies for finger in group)
     areas = {key: 0.0 for key in AREAS}
     for finger in group:
         for key, area in finger.oriented(first.drain, first.source).items():
-            areas[key] += area
+            areas[key] += area * finger.copies
     fields = [first.name, first.drain, first.gate, first.source, first.body, first.model]
-    fields += [f"ad={areas['ad']:.6g}", f"pd={areas['pd']:.6g}", f"as={areas['as']:.6g}", f"ps={areas['ps']:.6g}"]
-    fields += [f"w={width:.6g}", f"ng={fingers}"]
+    fields += [f"{key}={areas[key] / copies:.6g}" for key in ("ad", "pd", "as", "ps")]
     fields += [f"{key}={text}" for key, text in first.parameters.items()]
+    fields.append(f"m={copies:g}")
     return " ".join(fields)
 
 

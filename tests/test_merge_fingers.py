@@ -32,23 +32,24 @@ def test_two_fingers_one_swapped():
     assert len(lines) == 1
     assert lines[0].split()[1:6] == ["a", "g", "b", "vss", "sg13_lv_nmos"]
     values = parameters(lines[0])
-    assert float(values["ad"]) == pytest.approx(0.68e-12)
-    assert float(values["as"]) == pytest.approx(0.88e-12)
-    assert float(values["pd"]) == pytest.approx(5.48e-6)
-    assert float(values["ps"]) == pytest.approx(5.88e-6)
-    assert float(values["w"]) == pytest.approx(4e-6)
-    assert values["ng"] == "2"
+    assert values["m"] == "2"
+    assert 2 * float(values["ad"]) == pytest.approx(0.68e-12)
+    assert 2 * float(values["as"]) == pytest.approx(0.88e-12)
+    assert 2 * float(values["pd"]) == pytest.approx(5.48e-6)
+    assert 2 * float(values["ps"]) == pytest.approx(5.88e-6)
+    assert values["w"] == "2u"
     assert values["l"] == "0.13u"
     assert values["pre_layout"] == "0"
+    assert "ng" not in values
 
 
-def test_finger_groups_of_four_and_ng():
+def test_copies_add_up():
     text = netlist(*[f"X{n} a g b vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=2u l=0.13u" for n in range(3)],
-                   "X7 a g b vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=4u ng=2 l=0.13u")
+                   "X7 a g b vss sg13_lv_nmos ad=4p pd=1u as=2p ps=2u w=2u l=0.13u m=2")
     values = parameters(mos_lines(merge(text))[0])
-    assert float(values["w"]) == pytest.approx(10e-6)
-    assert values["ng"] == "5"
-    assert float(values["as"]) == pytest.approx(8e-12)
+    assert values["m"] == "5"
+    assert 5 * float(values["ad"]) == pytest.approx(11e-12)
+    assert 5 * float(values["as"]) == pytest.approx(10e-12)
 
 
 def test_other_elements_kept():
@@ -66,6 +67,8 @@ def test_other_elements_kept():
     "X2 a g b a sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=2u l=0.13u",
     "X2 a g vss vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=2u l=0.13u",
     "X2 a g b vss sg13_lv_pmos ad=1p pd=1u as=2p ps=2u w=2u l=0.13u",
+    "X2 a g b vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=1u l=0.13u",
+    "X2 a g b vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=4u ng=2 l=0.13u",
 ])
 def test_fingers_that_stay_apart(second):
     text = netlist("X1 a g b vss sg13_lv_nmos ad=1p pd=1u as=2p ps=2u w=2u l=0.13u", second)
@@ -73,7 +76,7 @@ def test_fingers_that_stay_apart(second):
     merged = merge(text)
     devices = [line for line in merged.splitlines() if "sg13_lv_" in line]
     assert len(devices) == 2
-    assert all(parameters(line)["ng"] == "1" for line in devices)
+    assert all(parameters(line)["m"] == "1" for line in devices)
 
 
 def test_finger_with_kit_areas_kept():
