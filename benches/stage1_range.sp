@@ -25,7 +25,7 @@ vc1_2 code1_2 0 dc 0
 vc1_3 code1_3 0 dc 0
 vc1_4 code1_4 0 dc 0
 xs1 gate1 src1 drain1 vdd vb1 vcas code1_0 code1_1 code1_2 code1_3 code1_4 vdd 0 stage1
-xld1 vdd drain1 ind_q10 l=0.45n
+xld1 vdd drain1 ind_q10 l=0.41n
 
 * stage 2 at code 31 with its own tank and the output buffer into 50 ohm
 xs2 drain1 drain2 vdd vb2 vcas vdd vdd vdd vdd vdd vdd 0 stage2

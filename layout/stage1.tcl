@@ -208,8 +208,8 @@ foreach bit $slot_bits {
 }
 
 # Put the output trims at the ends of the array, which keeps the load on one bus
-set trim_switch {{0.15 0.56} {0.15 0.28} {0.15 0.14} {2.18 0.13} {2.33 0.13}}
-set trim_mim {2 2 2 2 2.47}
+set trim_switch {{0.15 0.56} {0.15 0.28} {0.15 0.14} {2.18 0.13} {2.1 0.13}}
+set trim_mim {2 2 2 2 2.1}
 proc trim {bit} {
     global trim_switch trim_mim
     lassign [lindex $trim_switch $bit] ws ls

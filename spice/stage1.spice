@@ -41,8 +41,8 @@ xcd4 gd4 vss cap_cmim w=24u l=24u
 * detunes nor loses Q with the code.
 xct3 out trim3 cap_cmim w=2u l=2u  $ 6 fF, the smallest MIM
 xst3 trim3 gd3 vss vss sg13_lv_nmos w=2.18u l=0.13u  $ on resistance sets the branch loss
-xct4 out trim4 cap_cmim w=2.47u l=2.47u  $ 9.2 fF, sized on the extraction for the flattest steps over the band
-xst4 trim4 gd4 vss vss sg13_lv_nmos w=2.33u l=0.13u  $ scaled with its MIM
+xct4 out trim4 cap_cmim w=2.1u l=2.1u  $ 6.9 fF, sized on the extraction with Ld1 at 0.41 nH for the flattest steps over the band
+xst4 trim4 gd4 vss vss sg13_lv_nmos w=2.1u l=0.13u  $ scaled with its MIM
 
 * Bits 0 to 2 would need MIMs below the 2 um minimum. Their branches use the smallest MIM
 * behind a long, narrow switch, so that each is mostly the conductance its on device adds.

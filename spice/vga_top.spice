@@ -22,7 +22,7 @@ xls1 src1 vss ind_q10 l=0.16n  $ sets the real part near 40 ohm, S11 below -11 d
 * Stage 1, dump to the supply. gate1 and drain1 get no wire estimate, because the
 * extraction of the drawn stage carries their wiring.
 xs1 gate1 src1 drain1 vdd vb1 vcas code1_0 code1_1 code1_2 code1_3 code1_4 vdd vss stage1
-xld1 vdd drain1 ind_q10 l=0.45n  $ tuned well below the band, where the steps change least over it
+xld1 vdd drain1 ind_q10 l=0.41n  $ tuned below the band, where the steps change least over it, and near enough for G(31,31) at slow
 
 * stage 2, dump to the supply
 xs2 drain1 drain2 vdd vb2 vcas code2_0 code2_1 code2_2 code2_3 code2_4 vdd vss stage2
