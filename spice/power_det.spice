@@ -2,15 +2,15 @@
 .subckt power_det in ld det rep vbdrv vbdet vdd vss
 
 * driver input coupling and gate bias
-xcin in gd cap_cmim w=13u l=13u  $ 250 fF, 5x the driver gate
+xcin in gd cap_cmim w=24u l=24u  $ 0.86 pF, 6x the driver gate, so the gate takes 86% of rf_out
 xrgf vbdrv gdb vss rppd w=0.5u l=10u  $ 5.2 kohm into the hold MIM
 xcgb gdb vss cap_cmim w=20u l=20u  $ 600 fF
 xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
-xmd1 nc gd vss vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 4 mA at 100 uA/um from vbdrv, tap 0 near -23.6 dBm at tt, 44 um put it 0.4 dB higher at slow
-xmd2 ld vdd nc vss sg13_lv_nmos w=44u l=0.13u ng=10  $ 90 uA/um keeps the driver out of triode at 1.14 V
+xmd1 nc gd vss vss sg13_lv_nmos w=64u l=0.13u ng=8  $ 3.2 mA at 50 uA/um from vbdrv, low density keeps its gm and its drain headroom at slow, 16 fingers lost 0.3 dB to junction capacitance
+xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 80 uA/um, leaves nc high enough at 1.14 V and Ldet tuned at 1.1 nH
 cw_ld ld vss 10f  $ wire load estimate
 
 * Filter the gate bias of the detector and of the replica separately, each fed from vbdet
