@@ -16,10 +16,11 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
-* Step the available input power: three small-signal levels, the pilot's top window at
-* -20 dBm, and 1 dB steps through the compression knee of every corner.
+* Step the available input power: three small-signal levels, then 1 dB steps from -21 dBm
+* through the compression knee of every corner, which holds the pilot's top window at
+* -20 dBm. No corner compresses by 1 dB below -21 dBm, so levels there are not run.
 let index = 0
-foreach pin -56 -48 -40 -32 -28 -26 -24 -23 -22 -21 -20 -19 -18 -16 -14
+foreach pin -56 -48 -40 -21 -20 -19 -18 -16 -14
   let amplitude = sqrt(8*50*1e-3*10^($pin/10))
   alter vin sin = [ 0 $&amplitude 19e9 ]
   tran 1p 1.5n 0 1p

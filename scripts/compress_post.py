@@ -13,6 +13,7 @@ from waveform import MeasurementError, dbm, read_columns, tone, uniform  # noqa:
 FREQUENCY = 19e9
 WINDOW = 1e-9  # last 19 cycles of each run
 PILOT_TOP = -20.0  # dBm, input of the last calibration window
+BRACKET = 2.0  # dB, widest pair of levels that the 1-dB point may be interpolated between
 
 
 def output_power(time, value, frequency=FREQUENCY, window=WINDOW):
@@ -43,6 +44,9 @@ def p1db(levels, powers):
     if upper == 0:
         raise MeasurementError("the gain is already 1 dB down at the lowest level")
     lower = upper - 1
+    if levels[upper] - levels[lower] > BRACKET:
+        raise MeasurementError(f"the gain fell by 1 dB between {levels[lower]:g} and {levels[upper]:g} dBm, "
+                               f"more than {BRACKET:g} dB apart; add levels there")
     share = (1.0 - drop[lower]) / (drop[upper] - drop[lower])
     level = levels[lower] + share * (levels[upper] - levels[lower])
     return level + small - 1.0, small, drop

@@ -63,6 +63,15 @@ def test_no_compression_fails():
         p1db(levels, levels + 16.0)
 
 
+def test_sparse_levels_at_the_knee_fail():
+    # the sweep's own levels, with the knee moved down to where no level is run
+    levels = np.array([-56.0, -48.0, -40.0, -21.0, -20.0, -19.0, -18.0, -16.0, -14.0])
+    with pytest.raises(MeasurementError):
+        p1db(levels, soft_limiter(levels, saturation=-12.0))
+    point = p1db(levels, soft_limiter(levels, saturation=4.0))[0]
+    assert point == pytest.approx(4.0 + 10 * math.log10((10 ** 0.1 - 1) / 10 ** 0.1), abs=0.1)
+
+
 def test_falling_levels_fail():
     levels = np.arange(0.0, -56.0, -2.0)
     with pytest.raises(MeasurementError):
