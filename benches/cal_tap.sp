@@ -27,8 +27,9 @@ clref lref 0 0.1p
 .control
 set num_threads=1
 save v(xtop.det) v(xtop.tap) v(entry_write) v(pilot_en) v(cal_fail) v(cal_done) v(vdd) i(vdd) v(pilot_up) v(pilot_ack)
-* end the run once entry 0 is stored, or at the time-out of a failed calibration
+* end the run once entry 0 is stored or the logic gives up, else at the time-out
 stop when v(entry_write) > 0.6
+stop when v(cal_fail) > 0.6
 tran 50p 4u
 
 * quiet level of the detector in the wait, after the bias has settled
