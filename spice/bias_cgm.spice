@@ -22,7 +22,7 @@ xmpb vb2 vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 xmdb vb2 vb2 vss vss sg13_lv_nmos w=1u l=0.13u
 xcb2 vb2 vss cap_cmim w=60u l=60u  $ 5.4 pF, also damps ripple fed back from drain1 through the stage-2 input MIM
 xmpd vbdrv vp vdd vdd sg13_lv_pmos w=40u l=1u ng=8
-xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=2u l=0.13u  $ 50 uA/um, the density of the detector driver
+xmdd vbdrv vbdrv vss vss sg13_lv_nmos w=2u l=0.13u  $ 50 uA/um, near the detector driver's density
 
 * Filter the follower sink mirror at its pMOS gate. A MIM on vbsf itself grounds the sink
 * gate at RF, which costs 0.15 dB of gain and turned the output port active near 21 GHz

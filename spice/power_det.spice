@@ -9,8 +9,8 @@ xrg gdb gd vss rppd w=0.5u l=40u  $ 21 kohm, keeps the 50 ohm output unloaded
 cw_in in vss 5f  $ wire load estimate
 
 * cascoded driver into Ldet
-xmd1 nc gd vss vss sg13_lv_nmos w=64u l=0.13u ng=8  $ 3.2 mA at 50 uA/um from vbdrv, low density keeps its gm and its drain headroom at slow, 16 fingers lost 0.3 dB to junction capacitance
-xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ 80 uA/um, leaves nc high enough at 1.14 V and Ldet tuned at 1.1 nH
+xmd1 nc gd vss vss sg13_lv_nmos w=64u l=0.13u ng=8  $ 3.7 mA at tt, about 58 uA/um, out of triode at slow (vdsat 0.26 V, nc 0.30 V); 16 fingers cost 0.3 dB in junction capacitance
+xmd2 ld vdd nc vss sg13_lv_nmos w=40u l=0.13u ng=10  $ narrower than the driver, so Ldet stays tuned at 1.1 nH
 cw_ld ld vss 10f  $ wire load estimate
 
 * Filter the gate bias of the detector and of the replica separately, each fed from vbdet
