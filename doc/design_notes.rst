@@ -151,13 +151,22 @@ The drawn array couples its cascode node to the output
    The extraction holds 19 fF from the cascode node to the output inside the array. It adds a quadrature current of about 0.4 of the signal at code 0, so the phase rms of the selected states rose from about 1 to 5.2 to 6.8 degrees, and stage-1 codes 0 to 4 rise by 0.2 to 0.26 dB from 17.7 to 21.2 GHz. It is left as it is: the phase row keeps 1.2 degrees of margin at slow_cold, and a neutralising capacitor to gate1 would make the input match move with the code.
 
 The extracted stage 1 is too costly for the calibration bench
-   Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The whole-circuit configuration therefore simulates the stage-1 schematic, with the extracted wiring of gate1 (23 fF) and drain1 (52 fF) on its top-level nets. That copy misses the coupling above, so it reads the phase rms near 1 degree and the band steps differently from the extraction (README). The item is open.
+   Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The sign-off's own extraction gives every finger its junction areas (0.38 um2 for an inner and 0.68 um2 for an end diffusion of a 2 um finger), so scripts/merge_fingers.py now merges its parallel fingers instead, and the whole-circuit configuration takes that netlist for stage 1 (``make build`` writes it through ``signoff extract``). The states bench reads the same figures with the merged netlist as with the finger-by-finger one, to every printed digit at tt, and stage1_range the same at four corners, while the states bench took 182 CPU s at tt against 367 (the schematic's 186).
+
+Fingers merged into ng read 4.5 dB high
+   The first merged netlist wrote each group of fingers as one device with ng fingers. At slow it read G(31,31) at 14.1 dB against 9.5 dB finger by finger at 17.7 GHz, and the input reflection moved by 4 dB. The kit's model card divides the outer gate fringe by ng (cfrw = 2e-16/ng), so an 8 um device of four fingers has 6.7 fF of gate capacitance against 9.1 fF as four single devices (ss, 85 C, 19 GHz). The generator now writes m copies of one finger with the fingers' mean areas, which reads exactly as the extraction and still matches in LVS.
+
+Ld1 at 0.41 nH cost band steps
+   G(31,31) at slow was 8.91 dB on the extraction, so Ld1 went from 0.45 to 0.41 nH, which brings its tank nearer the band (10.36 dB at slow). With the old trims band_step_rms then read 0.218 dB at slow_cold. Making stage 1 flat in a recompute left 0.121 dB and making stage 2 flat 0.211 dB, so stage 1's tilt dominated. Its bit-4 trim is now 2.1 um of MIM behind a 2.1 um switch (from 2.47 and 2.33 um), in the schematic and in the layout, and band_step_rms stays at or below 0.175 dB. A larger stage-2 input MIM (1.2 pF with 1.55 kohm) moved G(31,31) by -0.02 dB, because its capacitance detunes Ld1 as much as the smaller divider loss gains, and was not kept.
+
+The detector driver sat at the edge of triode at slow
+   At slow the driver's drain (the cascode node) sat at 0.302 V against a saturation voltage of 0.318 V, its output conductance was 3.5 mS against 1.6 to 2.4 mS at the other corners, and its gm 17.0 mS against 21.4 mS at tt. The gain from rf_out to the pair gate at 19 GHz was 19.4, 17.4, 19.2 and 20.2 dB (tt, slow, slow_cold, fast), so the driver gave about 2 dB of the 3.2 dB between tt and slow. The driver is now 64 um in 8 fingers at about 58 uA/um (3.7 mA at tt, from a 2 um bias diode), the cascode 40 um, and the input MIM 0.86 pF, so the driver gate takes about 86% of rf_out. At slow the driver stays saturated (0.26 V of saturation voltage), and tap 0 moved to -26.26, -23.63, -25.15 and -28.22 dBm (tt, slow, slow_cold, fast). The corner spread fell from 5.31 to 4.58 dB, its temperature part from 2.48 to 1.51 dB. A wider cascode (66 or 88 um) detuned Ldet and cost 4 to 8 dB of gate gain at slow, and 5 mA at the old density ran out of headroom at slow. More pair quiet current (the lift removed, or the pair gates 25 or 50 mV lower) gave 0.85 to 1.48 dB at slow in static scratch runs but loads the tank and raises the offset. Retuning Ldet or a smaller coupling MIM changed little, because the tank is limited by its gain and not by its tuning. The detector now adds 40 to 50 fF at rf_out, and G(31,31) at slow fell by about 0.3 dB.
 
 Gear damped the output in the compression bench
-   The compression bench ran the sign-off default, gear at reltol 1e-4 with 2 ps steps, and trtol 7. At slow_cold, trtol 1 moved the 1-dB point by 0.36 dB and the small-signal gain by 0.26 dB (on the extracted stage 1). On the present circuit at tt, against trapezoidal integration with 0.5 ps steps (small-signal gain 12.673 dB, compression at the top pilot window 0.666 dB, output 1-dB point -6.524 dBm), gear at trtol 1 still read 12.537 dB, 0.548 dB and -6.192 dBm, while trapezoidal integration with 1 ps steps read 12.663 dB, 0.660 dB and -6.504 dBm in 314 CPU s against 381. The bench now integrates trapezoidally at 1 ps (scratch copies of the bench for the other two settings). The supply bench divides sideband by carrier: trtol 1 moved its figure by 0.075 dB at slow_cold, and it keeps its setting.
+   The compression bench ran the sign-off default, gear at reltol 1e-4 with 2 ps steps, and trtol 7. At slow_cold, trtol 1 moved the 1-dB point by 0.36 dB and the small-signal gain by 0.26 dB (on the extracted stage 1). On the present circuit at tt, against trapezoidal integration with 0.5 ps steps (small-signal gain 12.673 dB, compression at the top pilot window 0.666 dB, output 1-dB point -6.524 dBm), gear at trtol 1 still read 12.537 dB, 0.548 dB and -6.192 dBm, while trapezoidal integration with 1 ps steps read 12.663 dB, 0.660 dB and -6.504 dBm in 314 CPU s against 381. The bench now integrates trapezoidally at 1 ps (scratch copies of the bench for the other two settings). The supply bench divides sideband by carrier, but gear read it 0.18 dB high at slow_cold too (-38.031 dBc against -38.206 dBc with 0.5 ps trapezoidal steps at trtol 1, a scratch copy). It now integrates trapezoidally at reltol 1e-4 with steps of at most 1 ps, which reads -38.187 dBc in 176 CPU s against 324. Setting trtol to 1 as well cost 2.7 times the time for 0.015 dB.
 
 The level set no longer reaches tap 0 at slow
-   In the clean-clone sign-off run of this change, cal_tap at slow raised the pilot six times without the output crossing tap 0, so cal_ctrl set cal_fail and no entry was stored. The highest pilot of the level set is -32 dBm at the input, so tap 0 can be reached only where G(31,31) is at least 32 dB above the tap-0 level at rf_out. At slow, tap 0 now lies at -20.41 dBm (detector bench), 0.45 dB higher than before because the lifted pair bias costs sensitivity there, and G(31,31) is 10.37 dB (compression bench), about 1.2 dB lower than before because Ld1 and the trims are now tuned for the drawn stage 1. The sum falls 1.2 dB short. At tt the search stored entry 0 at -0.145 dB. Bringing tap 0 to the -24 +- 3 dBm aim at slow (open item tap0-level) mends both.
+   In the clean-clone sign-off run of this change, cal_tap at slow raised the pilot six times without the output crossing tap 0, so cal_ctrl set cal_fail and no entry was stored. The highest pilot of the level set is -32 dBm at the input, so tap 0 can be reached only where G(31,31) is at least 32 dB above the tap-0 level at rf_out. At slow, tap 0 now lies at -20.41 dBm (detector bench), 0.45 dB higher than before because the lifted pair bias costs sensitivity there, and G(31,31) is 10.37 dB (compression bench), about 1.2 dB lower than before because Ld1 and the trims are now tuned for the drawn stage 1. The sum falls 1.2 dB short. At tt the search stored entry 0 at -0.145 dB. The fix came from both sides. G(31,31) at slow rose to 9.95 dB with Ld1 at 0.41 nH, and tap 0 fell to -23.63 dBm with the detector driver at half density (both above), so tap 0 now needs -33.6 dBm of pilot at the input. ``signoff sim signoff/omesteer.toml cal_tap --corner slow`` then stored entry 0 at +0.035 dB after 0.568 us of pilot, at 25.2 mW, in 3954 CPU s (five other runs sharing the machine).
 
 Rows not met after three attempts
 ---------------------------------
@@ -165,11 +174,14 @@ Rows not met after three attempts
 Offset at tap 0 and tap 7 (comparator bench, ten samples)
    From 3.69% and 4.41% of dV0 at tt (2.06% and 2.76% at slow_cold) the rows went to 2.73% and 3.42% at tt and 1.66% and 2.20% at slow_cold. Attempts, each a ``signoff sim signoff/omesteer.toml comparator --samples 10`` run or a shorter one on the samples named: a 5 um comparator tail with the latch at twice its area (3.69 to 2.73% at tap 0, tt, kept), 400 fF input filters on det and tap (seven samples, the two outliers unchanged at +8.05 and -8.07 mV), a latch nMOS four times larger (four samples, offsets the same to 0.01 mV), an input pair four times larger (128/0.5 um with a 20 um tail, eight samples, 3.11%) and an input pair halved (larger offsets). The two outlier samples are not explained.
 
-Tap-0 level at slow
-   Tap 0 lies at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger.
+Tap-0 level over the corners
+   Tap 0 lay at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger. The driver at half density (above) brought slow to -23.63 dBm, inside the aim and low enough for the level set, but fast now lies at -28.22 dBm, 1.2 dB below the aim's lower edge. That costs nothing in the calibration, because dV0 is set by lref and RL and the law is square there, but the spread over the corners, 4.58 dB, is still wider than the design wants.
+
+Detector settling
+   The settling row steps the pilot by +1.3 dB from a fixed -24 dBm. With the driver at half density the detector is more sensitive, so that step now lands near tap 0 and above it (0.96 dV0 at slow), and the row reads 1.73, 1.33, 1.95 and 1.59% of dV0 (tt, slow, slow_cold, fast) against 1%. The old detector met it only because -24 dBm held it at 0.39 to 0.86 dV0: stepped at the same detector level in a scratch copy of the bench, the old design read 1.59% at tt and 1.54% at slow. The pair-gate DC jumps 5 to 7 mV at a pilot step and relaxes for more than 12 ns, while the driver gate moves by 0.03 mV. Three attempts in scratch runs at tt: pair-gate resistors of 3.5 kohm instead of 7 kohm (1.43%, but 9% less detector output), the feed resistor at 2.6 kohm, which also halves the lift (1.35%), and a 148 fF coupling MIM instead of 290 fF (1.94%).
 
 CPU time of the sign-off
-   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above).
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there.
 
 Checks of the simulation set-up
 -------------------------------
@@ -224,7 +236,7 @@ Integration accuracy (C2)
    On the first landed circuit the cal_tap setting read -1.98% (tt) and -1.73% (slow_cold). Gear at trtol 7 loses the detector's rectified output even at 2 ps steps, so the figures of the detector bench that depend on the absolute rectified level (the tap-0 level at rf_out) read low, and the compression bench's output power may read low too. The supply bench divides sideband by carrier, which damping of the same kind leaves about unchanged, but that was not simulated. The rows at reltol 7e-4 and 5e-4 come from scratch copies of this deck on the same circuit, 20 ns of pilot each. cal_tap now integrates at reltol 5e-4, within the 2% aim at both corners, for about a third more time points than at 1e-3 (13.8 against 10.7 thousand in these 20 ns at tt). The detector bench now uses trapezoidal integration at reltol 1e-4 with 1 ps steps (its own comparison is in the failures above), and the compression bench keeps trtol at 1. On a 20 ns stretch of pilot the 1 ps reference took 212 s, the cal_tap setting 162 s, its 2 ps variant 162 s, gear at trtol 7 324 s and gear at trtol 1 573 s of CPU (first landed circuit, a loaded machine).
 
 Crossed corners
-   ``make review-crossed`` runs each block's shortest bench once at three corners where process, supply, temperature and passives pull apart, from review/crossed.toml, outside CI: fast_hot_low (ff, 1.14 V, 85 C, fast passives), slow_cold_fast_passives (ss, 1.14 V, -40 C, fast passives) and fast_slow_passives (ff, 1.26 V, -40 C, slow passives). slow_cold, the fourth crossing, is a sign-off corner. The comparator ran at its nominal sample only. Every block worked at every crossing, and every row that these benches feed was met there, including max_gain, which its row holds at the slow corners only.
+   ``make review-crossed`` runs each block's shortest bench once at three corners where process, supply, temperature and passives pull apart, from review/crossed.toml, outside CI: fast_hot_low (ff, 1.14 V, 85 C, fast passives), slow_cold_fast_passives (ss, 1.14 V, -40 C, fast passives) and fast_slow_passives (ff, 1.26 V, -40 C, slow passives). slow_cold, the fourth crossing, is a sign-off corner. The comparator ran at its nominal sample only. The figures below come from the present circuit, with the extracted stage 1 (fingers merged) and the detector driver at half density, in 1041 CPU s. Every block worked at every crossing, and every row that these benches feed was met there, including max_gain, which its row holds at the slow corners only. cal_tap was not run at the crossings.
 
    .. list-table::
       :header-rows: 1
@@ -234,47 +246,47 @@ Crossed corners
         - slow_cold_fast_passives
         - fast_slow_passives
       * - Start-up, ns (startup)
-        - 181
-        - 203
-        - 217
+        - 187
+        - 208
+        - 227
       * - Least mu (stab)
-        - 1.073
-        - 1.085
+        - 1.074
+        - 1.086
         - 1.127
       * - Raw range, dB (states)
-        - 21.61
-        - 21.87
-        - 22.43
+        - 21.13
+        - 21.27
+        - 21.58
       * - Highest calibrated gain, dB (states)
-        - 5.00
-        - 10.60
-        - 9.42
+        - 4.13
+        - 9.39
+        - 8.18
       * - Phase rms, degrees (states)
-        - 0.96
-        - 1.14
-        - 1.17
+        - 4.79
+        - 5.85
+        - 6.20
       * - Worst S11, dB (states)
-        - -9.78
-        - -11.71
-        - -12.97
+        - -10.28
+        - -12.76
+        - -13.55
       * - band_step_rms, dB (states)
-        - 0.115
-        - 0.180
-        - 0.173
+        - 0.203
+        - 0.154
+        - 0.186
       * - dV0, mV (ladder)
-        - 164.6
-        - 162.0
-        - 194.8
+        - 166.3
+        - 165.9
+        - 199.0
       * - Tap 0 error, dB (ladder)
-        - -0.031
-        - -0.021
-        - +0.001
+        - -0.084
+        - -0.142
+        - -0.108
       * - Offset at tap 0 and tap 7, % of dV0 (comparator)
-        - +0.28, +0.56
-        - -0.84, +0.84
-        - +0.82, +1.09
+        - -0.44, +0.44
+        - -0.88, +0.88
+        - +0.43, +1.30
 
-   The highest calibrated gain at fast_hot_low (5.0 dB) is the lowest of any corner, because the fast devices run hot at the low supply, and it keeps 1 dB above the 4 dB that the row holds at the slow corners. The states and stab runs at the crossings were made before those benches gave their lref source 10 Mohm. That change shortens their run time, and these crossings were not run again after it.
+   The highest calibrated gain at fast_hot_low (4.13 dB) is the lowest of any corner, because the fast devices run hot at the low supply, and it keeps only 0.13 dB above the 4 dB that the row holds at the slow corners. At that crossing G(31,31) is 8.13 dB, so the level set reaches tap 0 only if tap 0 lies at or below -23.9 dBm at rf_out. The detector bench was run there as well (``signoff sim review/crossed.toml detector --corner fast_hot_low``, 415 CPU s): tap 0 lies at -25.21 dBm, 1.3 dB inside that bound, and the tap spacing, settling and tap shift rows were met (0.037 dB, 0.94% and 0.29% of dV0).
 
 Reference ladder (R1 and the reversed tap order)
    ``make review-ladder``, with lref of 18 uA. The tap ratio error is the threshold of tap 0 over tap 7, in power, against 3.5 dB. The errors of taps 1 to 6 fall about linearly toward tap 7.

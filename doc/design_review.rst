@@ -111,7 +111,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C1
      - The sign-off run was taken at 87 CPU minutes on one machine (cal_tap 16 to 19 a corner) while the project's own table gave 68 for cal_tap alone. The extracted stage 1, the mismatch rows and the model will add to it, and a slower or 2-core machine must still finish inside CI's two hours.
      - Threatens CI
-     - Each bench's CPU time was measured again on this machine with one ngspice thread (README). The calibration bench drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third. A profile of the run showed that the detector pair's non-quasi-static model sets the time steps under the pilot, and that points per nanosecond grow with the pilot level (design notes). cal_ctrl now starts each comparison when pilot_ack rises, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The detector bench was rebuilt around the measurement (122 plus 44 ns of pilot, the comparator replaced by its input capacitance) and takes 6 to 9 CPU minutes a corner instead of about 20, the comparator bench about 1 a sample, and the compression bench about 5 a corner at an accurate setting. cal_tap still takes 50 to 60 CPU minutes a corner at the integration that C2 asks for, and the extracted stage 1 would take it past its time limit, so the sum stays above 200 CPU minutes and open.
+     - Each bench's CPU time was measured again on this machine with one ngspice thread (README). The calibration bench drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third. A profile of the run showed that the detector pair's non-quasi-static model sets the time steps under the pilot, and that points per nanosecond grow with the pilot level (design notes). cal_ctrl now starts each comparison when pilot_ack rises, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The detector bench was rebuilt around the measurement (122 plus 44 ns of pilot, the comparator replaced by its input capacitance) and takes 6 to 9 CPU minutes a corner instead of about 20, the comparator bench about 1 a sample, and the compression bench about 5 a corner at an accurate setting. The compression bench runs only the levels its post reads, the supply bench integrates trapezoidally at 1 ps steps, and a failed calibration ends the run. The extracted stage 1 enters with its parallel fingers merged, at the schematic's cost. cal_tap still takes about 42 CPU minutes a corner (2497 s at tt) at the integration that C2 asks for, so the sum over one ``signoff run`` (README) stays above 200 CPU minutes and open.
      - CPU time of every bench at one corner in the README, and their sum over one ``signoff run``
    * - C2
      - Looser integration (trtol of 7) ran cal_tap's static case 2.2 times faster but read the detector 9% of its swing low.
@@ -121,7 +121,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C3
      - The states that an ideal comparator picks at 19 GHz were 0.28 dB (tt) to 0.36 dB (slow_cold) rms off the ladder at the band edges, against 0.22 dB for spread and quantization. Stage 2 had no admittance trim and its phase moved 9.7 degrees over its code.
      - Blocks gain-step rms
-     - A row of the project's own, band_step_rms, at most 0.22 dB at every corner. Stage 2 became a finer stage of about 3.3 dB with trims on bits 3 and 4, every bit of stage 1 got a trim, and a 317 ohm rppd damps Ld2. With the drawn stage 1, Ld1 is 0.45 nH and the stage-1 bit-3 and bit-4 trims are smaller. The extracted stage 1 reads 0.112 to 0.172 dB at the four corners, and the sign-off run, on the stage-1 schematic with the extracted wiring of its input and output, 0.158 to 0.216 dB.
+     - A row of the project's own, band_step_rms, at most 0.22 dB at every corner. Stage 2 became a finer stage of about 3.3 dB with trims on bits 3 and 4, every bit of stage 1 got a trim, and a 317 ohm rppd damps Ld2. With the drawn stage 1, Ld1 is 0.41 nH and the stage-1 bit-3 and bit-4 trims are smaller. Every whole-circuit bench simulates the extracted stage 1, and the states bench reads 0.133 to 0.175 dB at the four corners (``signoff sim signoff/omesteer.toml states`` at each corner).
      - states bench (``band_step_rms_db``) at every corner
    * - C4
      - Comparator offset 4.5 mV sigma and detector pair 5.3 mV, about 4% of dV0 against 2%. The kickback left at the decision was -5.7 to -10.2 mV on tap 0 alone, because tap 0 was the lref node with the source's capacitance.
@@ -131,7 +131,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C5
      - The tap-0 level at slow (-20.65 dBm) lay above the detector law's knee, settling missed 1% of dV0 in the slot at three corners with a slow tail, and the replica output moved by up to 5 mV with the detector's history.
      - Eats gain-step margin
-     - Rows of the project's own hold the tap spacing referred to output power (0.5 dB within 0.05 dB), the settling in the slot (1% of dV0) and the tap shift after the strongest pilot (0.5% of dV0) at every corner. The shared pair bias is gone, and the slow tail came from the pair gate's bias resistor (21 kohm and 320 fF), now 7 kohm. The detector bench reads a spacing error of 0.027 to 0.047 dB, settling of 0.49 to 0.96% and a tap shift of 0.10 to 0.34% at the four corners, all met. Tap 0 lies at -23.57 dBm at tt but -20.41 dBm at slow, outside the -24 +- 3 dBm window, after three attempts (design notes).
+     - Rows of the project's own hold the tap spacing referred to output power (0.5 dB within 0.05 dB), the settling in the slot (1% of dV0) and the tap shift after the strongest pilot (0.5% of dV0) at every corner. The shared pair bias is gone, and the slow tail came from the pair gate's bias resistor (21 kohm and 320 fF), now 7 kohm. At slow the detector driver sat at the edge of triode, so it now runs at half density with a larger input MIM. The detector bench reads a spacing error of 0.024 to 0.046 dB and a tap shift of 0.09 to 0.31% at the four corners, both met, and tap 0 at -26.26 (tt), -23.63 (slow), -25.15 (slow_cold) and -28.22 dBm (fast), so the level set reaches it at every corner, with fast 1.2 dB below the window (``signoff sim signoff/omesteer.toml detector`` at each corner). The settling row met before only because its fixed -24 dBm step lay below tap 0. It now reads 1.33 to 1.95% of dV0 and stays open after three attempts (design notes).
      - detector bench at every corner
    * - C6
      - supply_sideband read -34.3 dBc at slow_cold against -35.

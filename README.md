@@ -12,7 +12,7 @@ omesteer is a K-band current-steering variable-gain amplifier for the receive ch
  clk, rst_n, pilot_ack --> cal_ctrl --> pilot_en, pilot_up, tap_sel[7:0], cal_done, cal_fail
 ```
 
-Each stage is an sg13_lv nMOS cascode whose common-gate device is split into a main device and five binary pairs. A code bit steers its pair's current either to the load tank or to a dump node, so the code sets the share of the stage current that reaches the load while the stage current stays constant. While a pair dumps, a small MIM behind a narrow switch stands in for its drain admittance at the load, so the tank keeps its tuning over the code. Stage 1 is the coarse stage (about 18.7 dB of range) and stage 2 the fine stage (about 3.3 dB, in steps of 0.06 to 0.13 dB). A constant-gm bias sets every current, and an nMOS source follower drives 50 ohms. The inductors are lumped models with a Q of 10 at 19 GHz, outside the drawn core. Stage 1 is drawn (see below). The whole-circuit benches simulate its schematic, with the wiring of its extraction on its input and output nets.
+Each stage is an sg13_lv nMOS cascode whose common-gate device is split into a main device and five binary pairs. A code bit steers its pair's current either to the load tank or to a dump node, so the code sets the share of the stage current that reaches the load while the stage current stays constant. While a pair dumps, a small MIM behind a narrow switch stands in for its drain admittance at the load, so the tank keeps its tuning over the code. Stage 1 is the coarse stage (about 18.7 dB of range) and stage 2 the fine stage (about 3.3 dB, in steps of 0.06 to 0.13 dB). A constant-gm bias sets every current, and an nMOS source follower drives 50 ohms. The inductors are lumped models with a Q of 10 at 19 GHz, outside the drawn core. Stage 1 is drawn, and every whole-circuit bench simulates its extraction (see below).
 
 ## Results
 
@@ -56,20 +56,7 @@ Stage 1 is laid out by one Magic script (layout/stage1.tcl, `make layout`) from 
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
-The picture is made by `make layout-picture` (layout/plot_layout.py). Its output carries 52 fF of wiring, which detuned Ld1, so Ld1 is now 0.45 nH and the bit-3 and bit-4 trims are smaller. With the extracted stage 1 in every whole-circuit bench (configuration of commit fffafda, `signoff sim signoff/omesteer.toml BENCH` at each corner), the rows below were met:
-
-| Row | Limit | tt | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.56 | 21.51 | 21.63 | 21.51 |
-| Highest calibrated gain, top target 4 dB below the highest state (states) | at least 4 dB | 7.44 | 4.89 | 6.53 | 8.80 |
-| RMS phase of the 32 selected states, worst placement (states) | at most 8 degrees | 5.43 | 6.00 | 6.77 | 5.24 |
-| Worst input reflection (states) | at most -7 dB | -12.46 | -11.74 | -13.03 | -13.03 |
-| RMS step error over the band (states, own) | at most 0.22 dB | 0.112 | 0.132 | 0.172 | 0.124 |
-| Least mu, 124 states (stab) | at least 1 | 1.099 | 1.128 | 1.138 | 1.078 |
-| Sidebands of the supply tone (supply) | at most -35 dBc |  | -41.22 | -38.43 |  |
-| Noise figure at maximum gain (noise, stretch) | at most 8 dB | 5.25 | 6.87 | 4.78 | 4.09 |
-
-The extraction has one device a finger (244 against the schematic's 54), and with it a stretch of the whole circuit under the pilot cost 2.5 times as much, which would take cal_tap past its time limit. The sign-off configuration therefore still simulates the stage-1 schematic, which lacks the 19 fF from the cascode node to the output inside the drawn array. The design notes give the figures, and the item is open in signoff/pending.
+The picture is made by `make layout-picture` (layout/plot_layout.py). The output of the drawn stage carries 52 fF of wiring, which detuned Ld1, so Ld1 is now 0.41 nH and the bit-3 and bit-4 trims are smaller. Every whole-circuit bench simulates the extracted stage 1. `make build` extracts it with `signoff extract signoff/stage1.toml stage1`, and scripts/merge_fingers.py (its generator, tested in tests/test_merge_fingers.py) merges the 227 parallel fingers into 41 devices, each m copies of one finger with the fingers' mean junction areas, into build/extracted_merged/stage1.spice. signoff/omesteer.toml names that netlist as stage 1's extraction. It reads the same figures as the finger-by-finger extraction (states at tt to every printed digit, stage1_range at four corners) at the schematic's cost (states bench 182 CPU s at tt against 367). The drawn array holds 19 fF from its cascode node to its output, which raises the phase rms of the selected states to 5 to 7 degrees.
 
 ## Simulation cost
 
