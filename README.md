@@ -16,33 +16,33 @@ Each stage is an sg13_lv nMOS cascode whose common-gate device is split into a m
 
 ## Results
 
-Every figure below comes from the schematic, in the run `signoff run signoff/omesteer.toml` that `.ci/run` made on a clean clone of this change. Stage 1 is simulated from its schematic with the wiring of its extraction on gate1 and drain1 (see "Stage 1 drawn" for the figures with its extraction). Each bench runs at the corners that its row names: tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Rows marked (own) are the project's own, held beside the specification's.
+Every figure below comes from the run `signoff run signoff/omesteer.toml` that `.ci/run` made on a clean clone of this change. Stage 1 is simulated from its extraction, the other blocks from their schematics. Each bench runs at the corners that its row names: tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Rows marked (own) are the project's own, held beside the specification's.
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.145 | cal_fail (unmet) | +0.024 | -0.118 |
-| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 28.05 |  |  |  |
-| Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.65 | 21.75 | 22.00 | 21.52 |
-| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 6.28 | 8.13 |  |
-| RMS phase of the 32 selected states at 19 GHz, worst placement (states) | at most 8 degrees | 1.02 | 1.01 | 1.09 | 1.07 |
-| Worst input reflection, every state, 17.7 to 21.2 GHz (states) | at most -7 dB | -11.08 | -10.40 | -11.69 | -11.67 |
-| RMS step error of the states picked at 19 GHz, worst of band and placement (states, own) | at most 0.22 dB | 0.195 | 0.181 | 0.158 | 0.216 |
+| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.094 | +0.035 | +0.043 | +0.022 |
+| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 27.46 |  |  |  |
+| Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.41 | 21.37 | 21.50 | 21.37 |
+| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 5.95 | 7.61 |  |
+| RMS phase of the 32 selected states at 19 GHz, worst placement (states) | at most 8 degrees | 5.30 | 5.88 | 6.53 | 5.19 |
+| Worst input reflection, every state, 17.7 to 21.2 GHz (states) | at most -7 dB | -12.48 | -11.75 | -13.06 | -13.04 |
+| RMS step error of the states picked at 19 GHz, worst of band and placement (states, own) | at most 0.22 dB | 0.168 | 0.133 | 0.175 | 0.168 |
 | Least mu from 0.5 to 60 GHz over 124 states (stab) | at least 1 | 1.099 | 1.128 | 1.138 | 1.078 |
-| Bias start-up to 2% of final current after a 100 ns ramp (startup) | at most 1000 ns | 212 | 271 | 268 | 158 |
-| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -40.87 | -38.03 |  |
+| Bias start-up to 2% of final current after a 100 ns ramp (startup) | at most 1000 ns | 219 | 280 | 276 | 163 |
+| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -41.44 | -38.49 |  |
 | Offset at tap 0 referred to the detector, sigma of ten samples (comparator, own) | at most 2% of dV0 | 2.73 (unmet) |  | 1.66 |  |
 | Offset at tap 0, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.69 |  | -0.57 |  |
-| Offset at tap 7, sigma of ten samples (comparator, own) | at most 2% of dV0 | 3.42 (unmet) |  | 2.20 (unmet) |  |
-| Offset at tap 7, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.29 |  | +0.49 |  |
-| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.036 | 0.027 | 0.028 | 0.047 |
-| Detector settling error in its slot (detector, own) | at most 1% of dV0 | 0.86 | 0.49 | 0.96 | 0.91 |
-| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.20 | 0.11 | 0.10 | 0.34 |
-| Noise figure at maximum gain, 19 GHz (noise, stretch) | at most 8 dB | 4.46 | 5.82 | 3.80 | 3.50 |
-| Output 1-dB compression point at 19 GHz (compress, stretch) | at least -5 dBm | -6.50 (unmet) | -7.17 (unmet) | -8.17 (unmet) | -6.27 (unmet) |
+| Offset at tap 7, sigma of ten samples (comparator, own) | at most 2% of dV0 | 3.42 (unmet) |  | 2.21 (unmet) |  |
+| Offset at tap 7, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.29 |  | +0.45 |  |
+| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.028 | 0.024 | 0.035 | 0.046 |
+| Detector settling error in its slot (detector, own) | at most 1% of dV0 | 1.73 (unmet) | 1.33 (unmet) | 1.95 (unmet) | 1.59 (unmet) |
+| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.19 | 0.12 | 0.09 | 0.31 |
+| Noise figure at maximum gain, 19 GHz (noise, stretch) | at most 8 dB | 5.01 | 6.51 | 4.54 | 3.89 |
+| Output 1-dB compression point at 19 GHz (compress, stretch) | at least -5 dBm | -7.63 (unmet) | -8.00 (unmet) | -9.35 (unmet) | -7.69 (unmet) |
 | RMS gain-step error after calibration (model) | at most 0.4 dB | not built yet | | | |
 | Model against transistors at the 32 selected states (model) | at most 0.3 dB | not built yet | | | |
 
-At tt, slow_cold and fast the logic waited, asked for the pilot, set the level and stored entry 0 after 0.42, 0.60 and 0.61 us of pilot. At slow the level set ended after six raises without reaching tap 0, and cal_fail was set: tap 0 lies at -20.41 dBm at rf_out there, and G(31,31) (10.37 dB) is too low for the highest pilot of -32 dBm to reach it (design notes). The whole analog top draws 23.3 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.44 (slow) to 0.85 dB (slow_cold) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner.
+At every corner the logic waited, asked for the pilot, set the level and stored entry 0, after 0.58 (tt), 0.57 (slow), 0.47 (slow_cold) and 0.50 us (fast) of pilot. Tap 0 lies at -26.26 (tt), -23.63 (slow), -25.15 (slow_cold) and -28.22 dBm (fast) at rf_out (detector bench), so the highest pilot of the level set, -32 dBm at the input, reaches it at every corner with G(31,31) of 9.95 dB at slow. The whole analog top draws 22.8 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.50 (slow) to 1.13 dB (fast) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner. The detector settling row was met before only because its fixed -24 dBm step lay below tap 0; with the more sensitive detector it lies near tap 0 (design notes).
 
 Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps and reads within 0.61% of dV0 of 0.5 ps steps (design notes).
 
@@ -52,7 +52,7 @@ Stage 1 is laid out by one Magic script (layout/stage1.tcl, `make layout`) from 
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Coarse range at 19 GHz, code 31 minus code 0, extracted (stage1_range) | at least 15.5 dB | 18.26 | 18.19 | 18.27 | 18.25 |
+| Coarse range at 19 GHz, code 31 minus code 0, extracted (stage1_range) | at least 15.5 dB | 18.13 | 18.07 | 18.16 | 18.13 |
 
 ![Stage 1 layout](doc/stage1_layout.png)
 
@@ -64,19 +64,19 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 
 | Bench | CPU time at one corner | Runs in one `signoff run` | Note |
 |---|---|---|---|
-| cal_tap | 60 min (tt) | 4 | before the detector and stage-1 changes of this change, at reltol 5e-4; in the clean-clone run of this change it took about 27 min of wall time at tt, 47 min at fast and about 52 min at slow_cold, eight runs at a time |
-| detector | 6 to 9 min | 4 | 340 s (slow) to 546 s (slow_cold); 122 ns and 44 ns of pilot at 1 ps steps |
-| comparator | 48 to 69 s | 20 | ten mismatch samples at tt and at slow_cold |
-| compress | 5.2 min (tt) | 4 | 15 input levels of 1.5 ns at 1 ps steps |
-| supply | 9 to 14 min | 2 | 539 s (slow) and 834 s (slow_cold), on a heavily loaded machine |
-| states | 3.1 min (tt) | 4 | 1024 states, 36 frequencies each |
-| stab | 65 s (tt) | 4 | 124 states |
-| startup | 46 s (tt) | 4 | |
-| noise | 2 s (tt) | 4 | |
-| faults | about 13 min | 1 | the band-step fault reruns the states bench at four corners, the layout fault reruns LVS |
-| stage1 configuration | 59 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
+| cal_tap | 66 min (slow) | 4 | 3954 s at slow with five other runs on the machine; the four runs of `make mismatch` at tt took 15108 s in all, three of them about 70 min each |
+| detector | 7.2 min | 4 | 1727 s for the four corners, two at a time; 122 ns and 44 ns of pilot at 1 ps steps |
+| comparator | 52 to 56 s | 20 | ten mismatch samples at tt (515 s) and at slow_cold (564 s) |
+| compress | 3.9 min (tt) | 4 | nine input levels of 1.5 ns at 1 ps steps |
+| supply | 2.5 to 2.9 min | 2 | 148 s (slow) and 176 s (slow_cold), trapezoidal at 1 ps steps |
+| states | 3.0 min (tt) | 4 | 1024 states, 36 frequencies each |
+| stab | 41 s | 4 | 124 states, 165 s for the four corners |
+| startup | 23 s | 4 | 92 s for the four corners |
+| noise | 2 s | 4 | |
+| faults | about 13 min | 1 | the band-step fault reruns the states bench at four corners, the layout fault reruns LVS (earlier change) |
+| stage1 configuration | 73 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
 
-These figures add up to about 350 CPU minutes for one whole `signoff run signoff/omesteer.toml`, but the clean-clone `.ci/run` of this change, on an otherwise idle machine, took 231 CPU minutes in all (54 minutes of wall time on 8 cores), so the figures above read high. Both are over the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 220 of them. Under the pilot its time steps are set by the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
+The clean-clone `.ci/run` of this change took 328 CPU minutes in all (19700 s of user time, 73 minutes of wall time on 8 cores), against the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 270 of them: every corner now calibrates, where slow used to end early at cal_fail, and at tt the search covers 0.58 us of pilot against 0.42 us before. Under the pilot its time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
 
 ## Set-up
 
