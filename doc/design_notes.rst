@@ -151,16 +151,16 @@ The drawn array couples its cascode node to the output
    The extraction holds 19 fF from the cascode node to the output inside the array. It adds a quadrature current of about 0.4 of the signal at code 0, so the phase rms of the selected states rose from about 1 to 5.2 to 6.8 degrees, and stage-1 codes 0 to 4 rise by 0.2 to 0.26 dB from 17.7 to 21.2 GHz. It is left as it is: the phase row keeps 1.2 degrees of margin at slow_cold, and a neutralising capacitor to gate1 would make the input match move with the code.
 
 The extracted stage 1 is too costly for the calibration bench
-   Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The sign-off's own extraction gives every finger its junction areas (0.38 um2 for an inner and 0.68 um2 for an end diffusion of a 2 um finger), so scripts/merge_fingers.py now merges its parallel fingers instead, and the whole-circuit configuration takes that netlist for stage 1 (``make build`` writes it through ``signoff extract``). The states bench reads the same figures with the merged netlist as with the finger-by-finger one, to every printed digit at tt, and stage1_range the same at four corners, while the states bench took 182 CPU s at tt against 367 (the schematic's 186).
+   Magic extracts one device a finger, 244 devices against the schematic's 54, and ngspice evaluates each of them at every step of the pilot. A 10 ns stretch of the whole circuit under a -40 dBm pilot (a scratch deck, tt) took 94 CPU s with the extracted stage 1 against 37 s with its schematic, for the same 4.8 thousand time points, so cal_tap would take about 2.5 times its hour a corner, past its 100-minute limit. A netlist of the project's own, Magic's extraction with its parallel fingers merged into 55 devices, matched the schematic in LVS, but the states bench read every gain 1.66 dB lower than with the finger-by-finger extraction, with the same steps. Magic's own run gives each node's junction area to a few devices (12.2 um2 on the output against 27.1 um2 in the sign-off's extraction), so the merged netlist carried less junction capacitance and the tanks tuned elsewhere. The sign-off's own extraction gives every finger its junction areas (0.38 um2 for an inner and 0.68 um2 for an end diffusion of a 2 um finger), so scripts/merge_fingers.py now merges its parallel fingers instead, and the whole-circuit configuration takes that netlist for stage 1 (``make build`` writes it through ``signoff extract``). The states bench reads the same figures with the merged netlist as with the finger-by-finger one, to every printed digit at tt (``signoff sim signoff/omesteer.toml states --corner tt`` against a scratch copy of the configuration with the sign-off's own extraction), and stage1_range the same at four corners (``signoff run signoff/stage1.toml`` against a scratch copy with the merged netlist), while the states bench took 182 CPU s at tt against 367 (the schematic's 186). These figures are extracted.
 
 Fingers merged into ng read 4.5 dB high
    The first merged netlist wrote each group of fingers as one device with ng fingers. At slow it read G(31,31) at 14.1 dB against 9.5 dB finger by finger at 17.7 GHz, and the input reflection moved by 4 dB. The kit's model card divides the outer gate fringe by ng (cfrw = 2e-16/ng), so an 8 um device of four fingers has 6.7 fF of gate capacitance against 9.1 fF as four single devices (ss, 85 C, 19 GHz). The generator now writes m copies of one finger with the fingers' mean areas, which reads exactly as the extraction and still matches in LVS.
 
 Ld1 at 0.41 nH cost band steps
-   G(31,31) at slow was 8.91 dB on the extraction, so Ld1 went from 0.45 to 0.41 nH, which brings its tank nearer the band (10.36 dB at slow). With the old trims band_step_rms then read 0.218 dB at slow_cold. Making stage 1 flat in a recompute left 0.121 dB and making stage 2 flat 0.211 dB, so stage 1's tilt dominated. Its bit-4 trim is now 2.1 um of MIM behind a 2.1 um switch (from 2.47 and 2.33 um), in the schematic and in the layout, and band_step_rms stays at or below 0.175 dB. A larger stage-2 input MIM (1.2 pF with 1.55 kohm) moved G(31,31) by -0.02 dB, because its capacitance detunes Ld1 as much as the smaller divider loss gains, and was not kept.
+   G(31,31) at slow was 8.91 dB on the extraction (states bench, ``signoff sim signoff/omesteer.toml states`` at each corner, extracted stage 1, as are the other figures of this entry), so Ld1 went from 0.45 to 0.41 nH, which brings its tank nearer the band (10.36 dB at slow). With the old trims band_step_rms then read 0.218 dB at slow_cold. Making stage 1 flat in a recompute left 0.121 dB and making stage 2 flat 0.211 dB, so stage 1's tilt dominated. Its bit-4 trim is now 2.1 um of MIM behind a 2.1 um switch (from 2.47 and 2.33 um), in the schematic and in the layout, and band_step_rms stays at or below 0.175 dB. A larger stage-2 input MIM (1.2 pF with 1.55 kohm) moved G(31,31) by -0.02 dB, because its capacitance detunes Ld1 as much as the smaller divider loss gains, and was not kept.
 
 The detector driver sat at the edge of triode at slow
-   At slow the driver's drain (the cascode node) sat at 0.302 V against a saturation voltage of 0.318 V, its output conductance was 3.5 mS against 1.6 to 2.4 mS at the other corners, and its gm 17.0 mS against 21.4 mS at tt. The gain from rf_out to the pair gate at 19 GHz was 19.4, 17.4, 19.2 and 20.2 dB (tt, slow, slow_cold, fast), so the driver gave about 2 dB of the 3.2 dB between tt and slow. The driver is now 64 um in 8 fingers at about 58 uA/um (3.7 mA at tt, from a 2 um bias diode), the cascode 40 um, and the input MIM 0.86 pF, so the driver gate takes about 86% of rf_out. At slow the driver stays saturated (0.26 V of saturation voltage), and tap 0 moved to -26.26, -23.63, -25.15 and -28.22 dBm (tt, slow, slow_cold, fast). The corner spread fell from 5.31 to 4.58 dB, its temperature part from 2.48 to 1.51 dB. A wider cascode (66 or 88 um) detuned Ldet and cost 4 to 8 dB of gate gain at slow, and 5 mA at the old density ran out of headroom at slow. More pair quiet current (the lift removed, or the pair gates 25 or 50 mV lower) gave 0.85 to 1.48 dB at slow in static scratch runs but loads the tank and raises the offset. Retuning Ldet or a smaller coupling MIM changed little, because the tank is limited by its gain and not by its tuning. The detector now adds 40 to 50 fF at rf_out, and G(31,31) at slow fell by about 0.3 dB.
+   At slow the driver's drain (the cascode node) sat at 0.302 V against a saturation voltage of 0.318 V, its output conductance was 3.5 mS against 1.6 to 2.4 mS at the other corners, and its gm 17.0 mS against 21.4 mS at tt. The gain from rf_out to the pair gate at 19 GHz was 19.4, 17.4, 19.2 and 20.2 dB (tt, slow, slow_cold, fast, from an operating point and AC run of a scratch copy of the detector bench, schematic), so the driver gave about 2 dB of the 3.2 dB between tt and slow. The driver is now 64 um in 8 fingers at about 58 uA/um (3.7 mA at tt, from a 2 um bias diode), the cascode 40 um, and the input MIM 0.86 pF, so the driver gate takes about 86% of rf_out. At slow the driver stays saturated (0.26 V of saturation voltage), and tap 0 moved to -26.26, -23.63, -25.15 and -28.22 dBm (tt, slow, slow_cold, fast; ``signoff sim signoff/omesteer.toml detector`` at each corner, schematic). The corner spread fell from 5.31 to 4.58 dB, its temperature part from 2.48 to 1.51 dB. A wider cascode (66 or 88 um) detuned Ldet and cost 4 to 8 dB of gate gain at slow, and 5 mA at the old density ran out of headroom at slow. More pair quiet current (the lift removed, or the pair gates 25 or 50 mV lower) gave 0.85 to 1.48 dB at slow in static scratch runs but loads the tank and raises the offset. Retuning Ldet or a smaller coupling MIM changed little, because the tank is limited by its gain and not by its tuning. The detector now adds 40 to 50 fF at rf_out, and G(31,31) at slow fell by about 0.3 dB.
 
 Gear damped the output in the compression bench
    The compression bench ran the sign-off default, gear at reltol 1e-4 with 2 ps steps, and trtol 7. At slow_cold, trtol 1 moved the 1-dB point by 0.36 dB and the small-signal gain by 0.26 dB (on the extracted stage 1). On the present circuit at tt, against trapezoidal integration with 0.5 ps steps (small-signal gain 12.673 dB, compression at the top pilot window 0.666 dB, output 1-dB point -6.524 dBm), gear at trtol 1 still read 12.537 dB, 0.548 dB and -6.192 dBm, while trapezoidal integration with 1 ps steps read 12.663 dB, 0.660 dB and -6.504 dBm in 314 CPU s against 381. The bench now integrates trapezoidally at 1 ps (scratch copies of the bench for the other two settings). The supply bench divides sideband by carrier, but gear read it 0.18 dB high at slow_cold too (-38.031 dBc against -38.206 dBc with 0.5 ps trapezoidal steps at trtol 1, a scratch copy). It now integrates trapezoidally at reltol 1e-4 with steps of at most 1 ps, which reads -38.187 dBc in 176 CPU s against 324. Setting trtol to 1 as well cost 2.7 times the time for 0.015 dB.
