@@ -181,7 +181,7 @@ Detector settling
    The settling row steps the pilot by +1.3 dB from a fixed -24 dBm. With the driver at half density the detector is more sensitive, so that step now lands near tap 0 and above it (0.96 dV0 at slow), and the row reads 1.73, 1.33, 1.95 and 1.59% of dV0 (tt, slow, slow_cold, fast) against 1%. The old detector met it only because -24 dBm held it at 0.39 to 0.86 dV0: stepped at the same detector level in a scratch copy of the bench, the old design read 1.59% at tt and 1.54% at slow. The pair-gate DC jumps 5 to 7 mV at a pilot step and relaxes for more than 12 ns, while the driver gate moves by 0.03 mV. Three attempts in scratch runs at tt: pair-gate resistors of 3.5 kohm instead of 7 kohm (1.43%, but 9% less detector output), the feed resistor at 2.6 kohm, which also halves the lift (1.35%), and a 148 fF coupling MIM instead of 290 fF (1.94%).
 
 CPU time of the sign-off
-   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed.
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open.
 
 Checks of the simulation set-up
 -------------------------------

@@ -111,7 +111,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C1
      - The sign-off run was taken at 87 CPU minutes on one machine (cal_tap 16 to 19 a corner) while the project's own table gave 68 for cal_tap alone. The extracted stage 1, the mismatch rows and the model will add to it, and a slower or 2-core machine must still finish inside CI's two hours.
      - Threatens CI
-     - Each bench's CPU time was measured again on this machine with one ngspice thread (README). The calibration bench drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third. A profile of the run showed that the detector pair's non-quasi-static model sets the time steps under the pilot, and that points per nanosecond grow with the pilot level (design notes). cal_ctrl now starts each comparison when pilot_ack rises, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The detector bench was rebuilt around the measurement (122 plus 44 ns of pilot, the comparator replaced by its input capacitance) and takes 6 to 9 CPU minutes a corner instead of about 20, the comparator bench about 1 a sample, and the compression bench about 5 a corner at an accurate setting. The compression bench runs only the levels its post reads, the supply bench integrates trapezoidally at 1 ps steps, and a failed calibration ends the run. The extracted stage 1 enters with its parallel fingers merged, at the schematic's cost. On the present circuit, where slow calibrates too and the search at tt covers 0.58 us of pilot, cal_tap takes 66 CPU minutes at slow (3954 s) and about 70 at tt at the integration that C2 asks for, so the sum over one ``signoff run`` (README) stays above 200 CPU minutes and open.
+     - Each bench's CPU time was measured again with one ngspice thread, first on an Intel Xeon at 2.0 GHz. The calibration bench drives its code and tap pins through 2 kohm instead of kit buffers and uses KLU, which cut its CPU time by a third. A profile of the run showed that the detector pair's non-quasi-static model sets the time steps under the pilot, and that points per nanosecond grow with the pilot level (design notes). cal_ctrl now starts each comparison when pilot_ack rises, which shortened the pilot time of the tap-0 search from 0.592 to 0.516 us at tt. The detector bench was rebuilt around the measurement (122 plus 44 ns of pilot, the comparator replaced by its input capacitance) and takes 6 to 9 CPU minutes a corner instead of about 20, the comparator bench about 1 a sample, and the compression bench about 5 a corner at an accurate setting. The compression bench runs only the levels its post reads, the supply bench integrates trapezoidally at 1 ps steps, and a failed calibration ends the run. The extracted stage 1 enters with its parallel fingers merged, at the schematic's cost. On the present circuit, where slow calibrates too and the search at tt covers 0.58 us of pilot, cal_tap took 66 CPU minutes at slow (3954 s) and about 70 at tt on the Xeon at the integration that C2 asks for, and the sum over one ``signoff run`` was 328 CPU minutes there. Measured one bench at a time on an idle AMD EPYC machine, cal_tap takes 33 CPU minutes a corner and the sum is 178 (README), but cal_tap still misses its 20 minutes a corner and the item stays open.
      - CPU time of every bench at one corner in the README, and their sum over one ``signoff run``
    * - C2
      - Looser integration (trtol of 7) ran cal_tap's static case 2.2 times faster but read the detector 9% of its swing low.

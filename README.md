@@ -60,29 +60,29 @@ The picture is made by `make layout-picture` (layout/plot_layout.py). The output
 
 ## Simulation cost
 
-CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/bin/time` around `signoff sim` on this machine (Intel Xeon at 2.0 GHz, 8 cores), taken while other runs shared the machine, so each figure may read up to a quarter high:
+CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/bin/time` around `signoff sim`, one run at a time on an otherwise idle machine (AMD EPYC, 8 cores, one thread a core). The runs of one `signoff run` are counted from the sign-off configuration, and their sum is each bench's time at the corner measured, times its corners and samples:
 
-| Bench | CPU time at one corner | Runs in one `signoff run` | Note |
-|---|---|---|---|
-| cal_tap | 66 min (slow) | 4 | 3954 s at slow with five other runs on the machine; the four runs of `make mismatch` at tt took 15108 s in all, three of them about 70 min each |
-| detector | 7.2 min | 4 | 1727 s for the four corners, two at a time; 122 ns and 44 ns of pilot at 1 ps steps |
-| comparator | 52 to 56 s | 20 | ten mismatch samples at tt (515 s) and at slow_cold (564 s) |
-| compress | 3.9 min (tt) | 4 | nine input levels of 1.5 ns at 1 ps steps |
-| supply | 2.5 to 2.9 min | 2 | 148 s (slow) and 176 s (slow_cold), trapezoidal at 1 ps steps |
-| states | 3.0 min (tt) | 4 | 1024 states, 36 frequencies each |
-| stab | 41 s | 4 | 124 states, 165 s for the four corners |
-| startup | 23 s | 4 | 92 s for the four corners |
-| noise | 2 s | 4 | |
-| faults | about 13 min | 1 | the band-step fault reruns the states bench at four corners, the layout fault reruns LVS (earlier change) |
-| stage1 configuration | 73 s | 1 | DRC, LVS, extraction and stage1_range at four corners (`signoff run signoff/stage1.toml`) |
+| Bench | CPU time at one corner | Runs in one `signoff run` | CPU minutes in one `signoff run` | Note |
+|---|---|---|---|---|
+| cal_tap | 2000 s (tt) | 4 | 133.3 | 0.58 us of pilot in the search at tt |
+| detector | 208 s (tt) | 4 | 13.9 | 122 ns and 44 ns of pilot at 1 ps steps |
+| comparator | 253 s for ten samples (tt) | 20 | 8.4 | ten mismatch samples at tt and at slow_cold |
+| compress | 104 s (tt) | 4 | 6.9 | nine input levels of 1.5 ns at 1 ps steps |
+| supply | 97 s (slow) | 2 | 3.2 | trapezoidal at 1 ps steps |
+| states | 75 s (tt) | 4 | 5.0 | 1024 states, 36 frequencies each |
+| stab | 17 s (tt) | 4 | 1.1 | 124 states |
+| startup | 11 s (tt) | 4 | 0.7 | |
+| noise | 2 s (tt) | 4 | 0.2 | |
+| band-step fault | 75 s (tt) | 4 | 5.0 | reruns the states bench at four corners |
+| stage1 configuration | 40 s for the whole run | 1 | 0.7 | DRC, LVS, extraction, stage1_range at four corners and the layout fault (`signoff run signoff/stage1.toml -j 1`) |
 
-The clean-clone `.ci/run` of this change took 328 CPU minutes in all (19700 s of user time, 73 minutes of wall time on 8 cores), against the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries about 270 of them: every corner now calibrates, where slow used to end early at cal_fail, and at tt the search covers 0.58 us of pilot against 0.42 us before. Under the pilot its time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low. The item is open in signoff/pending, with its attempts in the design notes.
+The sum is 178 CPU minutes, within the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries 133 of them at 33 minutes a corner, against the 20 a corner that leaves room on a slower machine, so the item stays open in signoff/pending with its attempts in the design notes. The same benches took about twice as long on the Intel Xeon at 2.0 GHz of the previous measurement (cal_tap 66 to 70 minutes a corner, 328 CPU minutes for a whole clean-clone `.ci/run` under load). Under the pilot cal_tap's time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low.
 
 ## Set-up
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Magic, Python 3 with numpy, pytest and the klayout module, GNU make, and `signoff`, the sign-off command that the project needs. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending.
 
-Run the main job, the whole circuit calibrating one tap at typical (about an hour of CPU time):
+Run the main job, the whole circuit calibrating one tap at typical (about 35 CPU minutes on the machine of the cost table above):
 
     make calibrate
 
