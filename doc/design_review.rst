@@ -136,7 +136,7 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
    * - C6
      - supply_sideband read -34.3 dBc at slow_cold against -35.
      - Binding row unmet
-     - The path was traced block by block (design notes). The stage-2 gate followed the supply through the interstage MIM and its 10 kohm bias resistor. The rail pMOS of vcas was made smaller so that vp follows vdd, vb1 and vb2 got MIMs, the follower sink mirror is filtered at its pMOS gate, and the stage-2 gate resistor is 3.1 kohm. The sign-off run reads -40.87 dBc at slow and -38.03 dBc at slow_cold, and the extracted stage 1 -41.22 and -38.43 dBc, at least 3 dB inside the row.
+     - The path was traced block by block (design notes). The stage-2 gate followed the supply through the interstage MIM and its 10 kohm bias resistor. The rail pMOS of vcas was made smaller so that vp follows vdd, vb1 and vb2 got MIMs, the follower sink mirror is filtered at its pMOS gate, and the stage-2 gate resistor is 3.1 kohm. The sign-off run, with the extracted stage 1, reads -41.44 dBc at slow and -38.49 dBc at slow_cold, at least 3 dB inside the row.
      - supply bench at slow and slow_cold
    * - C7
      - mu_min of 1.078 at fast came from four states only, before extraction.
