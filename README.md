@@ -76,7 +76,7 @@ CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/
 | band-step fault | 75 s (tt) | 4 | 5.0 | reruns the states bench at four corners |
 | stage1 configuration | 40 s for the whole run | 1 | 0.7 | DRC, LVS, extraction, stage1_range at four corners and the layout fault (`signoff run signoff/stage1.toml -j 1`) |
 
-The sum is 178 CPU minutes, within the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. Runs slow down when they share the machine: the clean-clone `.ci/run` of this change, with up to eight runs at once, took 46 minutes of wall time and 224 CPU minutes of user time in all (build, tests and both configurations, from `/usr/bin/time` around it), and cal_tap about 43 CPU minutes at tt there. cal_tap carries 133 of them at 33 minutes a corner, against the 20 a corner that leaves room on a slower machine, so the item stays open in signoff/pending with its attempts in the design notes. The same benches took about twice as long on the Intel Xeon at 2.0 GHz of the previous measurement (cal_tap 66 to 70 minutes a corner, 328 CPU minutes for a whole clean-clone `.ci/run` under load). Under the pilot cal_tap's time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low.
+The sum is 178 CPU minutes, within the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries 133 of them at 33 minutes a corner, against the 20 a corner that leaves room on a slower machine, so the item stays open in signoff/pending with its attempts in the design notes. Runs slow down when they share the machine: the clean-clone `.ci/run` of this change, with up to eight runs at once, took 46 minutes of wall time and 224 CPU minutes of user time in all (build, tests and both configurations, from `/usr/bin/time` around it), and cal_tap about 43 CPU minutes at tt there. The same benches took about twice as long on the Intel Xeon at 2.0 GHz of the previous measurement (cal_tap 66 to 70 minutes a corner, 328 CPU minutes for a whole clean-clone `.ci/run` under load). Under the pilot cal_tap's time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low.
 
 ## Set-up
 
