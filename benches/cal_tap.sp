@@ -37,9 +37,10 @@ meas tran quiet avg v(xtop.det) from=0.6u to=1.0u
 meas tran search_start when v(pilot_en)=0.6 rise=1
 meas tran stored when v(entry_write)=0.6 rise=1
 
-* chosen state: the clock before the deciding edge of the last slot
-let window_end = stored - 4e-9
-let window_start = stored - 8e-9
+* Chosen state: the last clock before its deciding edge. That edge came one slot before the
+* write, because the logic takes each decision at the end of the next slot.
+let window_end = stored - 8e-9
+let window_start = stored - 12e-9
 meas tran chosen avg v(xtop.det) from=$&window_start to=$&window_end
 meas tran threshold avg v(xtop.tap) from=$&window_start to=$&window_end
 let err_db = 10*log10((chosen - quiet)/(threshold - quiet))

@@ -3,6 +3,7 @@
 .include ../spice/bias_cgm.spice
 .include ../spice/power_det.spice
 .include ../spice/ref_ladder.spice
+.include ../spice/cmp_preamp.spice
 .include ../spice/strongarm.spice
 .param lref=18u
 
@@ -17,7 +18,8 @@ xldet vdd ldet ind_q10 l=1.1n
 
 * ladder and its comparator load, held in reset
 xlad rep lref tap s0 s1 s2 s3 s4 s5 s6 s7 vdd 0 ref_ladder
-xcmp det tap clk above vdd 0 strongarm
+xpre det tap pdet ptap vdd 0 cmp_preamp
+xcmp ptap pdet clk above vdd 0 strongarm
 vclk clk 0 0
 cabove above 0 5f
 

@@ -88,13 +88,13 @@ Tap 0 carried the kickback alone
    Tap 0 was the lref node itself, with the bench source's 0.1 pF on a comparator input, so the kickback left at the decision differed between tap 0 and the other taps. lref now enters the string through a common-gate pMOS (1/0.5 um, gate on vss) into a new bottom node, and tap 0 switches from that node with its own switch like the others. The lref pin sits near 1 V, where the bench's 10 Mohm takes about 0.5% of lref, the same for every tap. The difference between tap 0 and tap 7 at the decision fell from 2.5% to 0.8% of dV0, and 200 fF filters on both comparator inputs centred both taps on the nominal sample (+0.28% and +0.83% of dV0 at tt). The string, its pads and R2 in power_det are scaled to the new replica load of 4.48 kohm.
 
 Smaller comparator filters made the kickback worse
-   With 50 fF filters on the comparator inputs, the kick during evaluation grew beyond 16 mV and the comparator bench found no trip in its ramp. The filters are 200 fF.
+   With 50 fF filters on the comparator inputs, the kick during evaluation grew beyond 16 mV and the comparator bench found no trip in its ramp. The filters were 200 fF until the preamplifier took the kick off det and tap (below), and they are now 40 fF.
 
 A strong pilot moved the replica
    Under a strong pilot the detector pair gates draw DC (gdet moved by 6.7 mV), and through the bias node that the pair shared with its replica, the replica gate moved too, so rep fell by 4.3 mV and came back slowly. The shared bias generator is gone. Each gate now has its own 5.2 kohm and 150 fF from vbdet, which a 100 um pMOS diode at 42 uA keeps stiff, and rep moves by 0.5 mV. The driver bias is filtered by 5.2 kohm and 600 fF.
 
 The tap dips after the strongest pilot
-   For about 4 ns after the step from the strongest pilot, the tap node dips by about 1.1% of dV0, because the fall of det couples through the comparator's input devices. The detector bench holds the tap shift from one 12 ns slot after that step and printed the dip apart as ``tap_dip_pct``. The detector bench now holds the comparator's input capacitance in place of the comparator (below), so it no longer sees the dip and no longer prints it.
+   For about 4 ns after the step from the strongest pilot, the tap node dips by about 1.1% of dV0, because the fall of det couples through the comparator's input devices. The detector bench holds the tap shift from one 12 ns slot after that step and printed the dip apart as ``tap_dip_pct``. The detector bench then held the comparator's input capacitance in place of the comparator (below), so it no longer saw the dip and no longer prints it. It now carries the comparator again, behind its preamplifier, and reads the tap 20 ps before each rising edge.
 
 A short pilot ramp read a false tap spacing
    Starting the tap-spacing ramp 1.2 dB below tap 7 left a start transient that read the spacing of taps 6 and 7 as 0.437 dB. The ramp now starts 3.5 dB below tap 7.
@@ -118,7 +118,7 @@ Gear integration lost the rectified output
    With gear at reltol 1e-4 and a 2 ps cap, the detector bench shrank its own steps to about 0.45 ps and still read the detector 7% of dV0 low. Trapezoidal integration at reltol 1e-4 with a fixed 1 ps cap needs no step cuts, so it is both accurate and the cheaper setting. ``signoff sim signoff/omesteer.toml integration_detector`` compares the detector bench's circuit at -24 dBm with 0.5 ps steps over 10 to 12 ns of pilot: the bench's setting reads -0.61% (tt) and -0.50% (slow_cold) of dV0, and the old gear setting -5.76% and -4.31%. Read accurately, the old detector's tap spacing was 0.059 dB at tt and 0.058 dB at slow, so the tap-spacing row failed at those corners as well.
 
 The comparator took 40% of the detector bench
-   Its 25 devices were evaluated at every step of the pilot while they held one decision. The bench now loads each detector and tap node with the comparator's input capacitance in reset, 47 fF (46.6 fF at tt and 46.1 fF at slow_cold by AC analysis). The tap shift fell from 0.40% to 0.10% of dV0 at tt, so most of the old figure was the held comparator's coupling, which the comparator bench measures with the kickback.
+   Its 25 devices were evaluated at every step of the pilot while they held one decision. The bench now loads each detector and tap node with the comparator's input capacitance in reset, 47 fF (46.6 fF at tt and 46.1 fF at slow_cold by AC analysis). The tap shift fell from 0.40% to 0.10% of dV0 at tt, so most of the old figure was the held comparator's coupling, which the comparator bench measures with the kickback. The bench has since gone back to the clocked comparator, now behind its preamplifier, at 228 CPU s a corner (below).
 
 Slow tail from the pair-gate bias
    After a pilot step the average voltage of the pair gate jumps, because the gate rectifies too, and then relaxes through its 21 kohm bias resistor and about 320 fF. At tt, det read 187, 202, 205 and 207 mV 10, 20, 30 and 60 ns after a step to -24 dBm, while the pair gate fell from 811.0 to 807.7 mV. The bias resistors are 7 kohm, which settles the gate in about 2 ns and leaves the sensitivity unchanged (tap 0 at -23.53 against -23.59 dBm).
@@ -127,7 +127,7 @@ Quiet current set the detector imbalance
    The imbalance between detector and replica scales with the quiet current, which the rectified current at the taps hardly follows. An 80 kohm rppd from vdd to each filtered gate bias lifts both pair gates by about 24 mV. The quiet level of det fell from 94 to 46 mV at tt, and the imbalance, over ten samples of an operating-point deck, from 2.47% to 1.36% of dV0 at tt (1.58% to 0.69% at slow_cold). The replica pair uses the quasi-static model, since its gate carries no RF, and its DC current is the same.
 
 The latch carried most of the comparator offset
-   With its latch mismatch switched off, the comparator alone fell from about 4.5 to 2.28 mV sigma. The latch devices now have twice their area, and the tail is 5 um instead of 16, so that the input pair sits near threshold and gains more ahead of the latch. A 3 um tail held 9 mV of hysteresis at slow, and 0.6 um never decided. Inside the comparator bench the offset is still 2.4 times the comparator's own (4.37 against 1.83 mV sigma at tt), and two of the ten samples stay near +8 and -8 mV whatever was changed (400 fF input filters, a latch nMOS four times larger, an input pair four times larger). The device behind them was not found.
+   With its latch mismatch switched off, the comparator alone fell from about 4.5 to 2.28 mV sigma. The latch devices now have twice their area, and the tail is 5 um instead of 16, so that the input pair sits near threshold and gains more ahead of the latch. A 3 um tail held 9 mV of hysteresis at slow, and 0.6 um never decided. Inside the comparator bench the offset was still 2.4 times the comparator's own (4.37 against 1.83 mV sigma at tt), and two of the ten samples stayed near +8 and -8 mV whatever was changed (400 fF input filters, a latch nMOS four times larger, an input pair four times larger).
 
 Generated vias broke DRC on narrow devices
    On nMOS of 0.15 to 1 um the kit's generator puts the source and drain vias too close to the gate via (M1.d, M2.d, M1.b, V1.b, M3.b). The layout script turns those vias off and draws them below the channel, and small gate pads get a Metal2 patch. pMOS drawn without their bottom gate contact failed pSD.i, so they keep both. Long single fingers (xst0, l = 0.56 um) take conn_gates 0, because the gate bar reached over the contacts.
@@ -168,20 +168,29 @@ Gear damped the output in the compression bench
 The level set no longer reaches tap 0 at slow
    In the clean-clone sign-off run of this change, cal_tap at slow raised the pilot six times without the output crossing tap 0, so cal_ctrl set cal_fail and no entry was stored. The highest pilot of the level set is -32 dBm at the input, so tap 0 can be reached only where G(31,31) is at least 32 dB above the tap-0 level at rf_out. At slow, tap 0 now lies at -20.41 dBm (detector bench), 0.45 dB higher than before because the lifted pair bias costs sensitivity there, and G(31,31) is 10.37 dB (compression bench), about 1.2 dB lower than before because Ld1 and the trims are now tuned for the drawn stage 1. The sum falls 1.2 dB short. At tt the search stored entry 0 at -0.145 dB. The fix came from both sides. G(31,31) at slow rose to 9.95 dB with Ld1 at 0.41 nH, and tap 0 fell to -23.63 dBm with the detector driver at half density (both above), so tap 0 now needs -33.6 dBm of pilot at the input. ``signoff sim signoff/omesteer.toml cal_tap --corner slow`` then stored entry 0 at +0.035 dB after 0.568 us of pilot, at 25.2 mW, in 3954 CPU s (five other runs sharing the machine).
 
+The detector settled through its output filter and its gate bias
+   With the comparison slot cut to two clocks, the detector must settle to 1% of dV0 in 8 ns. A scratch copy of the detector bench at tt saved every node of the detector and averaged each over ten carrier periods after the +1.3 dB step. Two parts were slow. The pair gate rose by about 1.2 mV, pushed through the pair's gate-drain capacitance as dd moved, and relaxed with a time constant near 6 ns through its 7 kohm resistor into the 150 fF and 5.2 kohm bias filter, whose node moved by half as much. The lift divider and the driver gate moved by less than 0.1 mV. With that bias node held by an ideal 100 pF the gate still took about 4 ns, and dd kept a 3 ns tail even with a 1 kohm gate resistor, because det charges through R2 and RL (about 11 kohm) into its 200 fF filter and the comparator input, a second pole near 2.8 ns. det stood 8.4 mV (4.6% of dV0) from its final value 8 ns after the step. Each bias node now holds 2 pF, each gate resistor is 5 kohm, and the comparator-side filters are 40 fF. The 5 kohm resistors cost 0.25 dB of detector output at -24 dBm (280.0 against 296.9 mV at tt), and 3.5 kohm cost 0.49 dB. In the scratch bench, still with the 47 fF stand-in for the comparator, the error 8 ns after the step fell to 0.50, 0.36, 0.63 and 0.61% of dV0 (tt, slow, slow_cold, fast). Three earlier attempts on the gate network alone, at the 12 ns slot, had read 1.35 to 1.94% at tt (3.5 kohm gate resistors, a 2.6 kohm feed, a 148 fF coupling MIM), because they left the output pole as it was.
+
+The StrongARM kicked det and tap by tens of millivolts
+   The detector bench now carries the clocked comparator on det and tap and reads det - tap 20 ps before each rising edge. Its first run at tt read det 82 mV below its quiet level with the old 200 fF filters and 134 mV below with 40 fF, and tap 52 and 77 mV below. The StrongARM's 16 um2 input devices form and lose their channel charge at every edge, and the charge differs between the two sides with det - tap, so every read away from the trip was distorted. With 200 fF the settling read 7.8% and the tap shift 16.8% of dV0, and ``signoff sim signoff/omesteer.toml cal_tap --corner tt`` with 40 fF filters stored entry 0 at -0.706 dB. A preamplifier (cmp_preamp) now stands between the filters and the StrongARM: a pMOS pair on a resistor tail, cascodes with their gates on vss and 6 kohm loads, a gain of about 6 for 0.12 mW. Behind it det reads its quiet level at the edges to within 0.12 mV (dV0 of 183.43 mV against 183.54 mV from the operating point at tt).
+
+A wide preamplifier pair coupled det's steps onto tap
+   With a 28/0.25 um pair, tap moved by 1.5 mV (0.74% of dV0) 4 ns after the +1.3 dB step at slow. As det crosses the tap, the tail current moves to the tap device, and the tail node carries that device's gate charge onto tap. A 4 pF MIM on the tail made it worse (0.81%). The pair is now 14/0.25 um. The detector bench (``signoff sim signoff/omesteer.toml detector --corner tt,slow,slow_cold,fast``, schematic) reads a settling error of 0.37, 0.26, 0.47 and 0.51% of dV0 8 ns after the step, a tap shift of 0.21, 0.35, 0.28 and 0.21%, a tap spacing error of 0.027, 0.019, 0.036 and 0.040 dB, and tap 0 at -25.95, -23.32, -24.81 and -27.91 dBm at rf_out (tt, slow, slow_cold, fast). With the detector-side hold MIM on vbdet instead of vbd (the planted fault of this row) the same bench read 1.22% at tt and 1.18% at slow_cold.
+
+The comparator's outliers came from one length draw a device
+   The comparator bench's two samples near +8 and -8 mV were traced in scratch copies of their decks (tt, tap-0 falling trip), with the draws of one device group switched off at a time through a copy of the kit's device wrapper that still takes every draw, so the other devices kept theirs (the kit's own mm_ok=0 skips the draws and moves every later device's). With every MOS draw off the trips were +2.15 and +2.89 mV. In sample 7 (-6.32 mV) the input pair gave -3.25 mV, mostly its channel lengths (504.35 against 496.81 nm), the latch nMOS -2.75 mV and the latch pMOS -2.25 mV. In sample 5 (+9.43 mV) the input pair gave +3.5 mV and the latch pMOS +3.0 mV, again mostly length. The kit draws length and width once an instance, whatever its finger count, so a 32 um pair in four fingers averaged nothing. Each evaluation lifts both inputs by about 225 mV as the channel forms, and the offset depended on how that kick landed on the det and tap networks, so the ramp's old lag had hidden a hysteresis of about -4.5 mV. Splitting every side of the pair and of both latches into four devices of two fingers, which keeps the node capacitances, took the tap-0 sigma of the circuit without the preamplifier from 4.53 to 2.25 mV. Behind the preamplifier (above), which takes the kick, only the input pair is split: the latch split added 12 devices, evaluated at every time step of the pilot, for little at the input, and with all 18 more devices cal_tap ran past 1110 CPU s at tt and slow (four runs at once).
+
+The offset rows were read from both trips and in coarse steps
+   The comparator bench now steps det through a source in series with it once a clock, in the reset half, and reads the falling trip after eight above decisions in 0.25 mV steps (0.14% of dV0), with the rising trip and the hysteresis printed beside it. Before this change the rows read 2.73% (tap 0) and 3.42% (tap 7) of dV0 sigma at tt and 1.66% and 2.20% at slow_cold, with both trips averaged. With the preamplifier and its pair split into four devices a side, the StrongARM alone read 2.71% and 2.78% at tt. Splitting the StrongARM's input pair as well gave 2.01% and 2.09%, a 6 kohm preamplifier load alone 2.20% and 2.27%, and both together 1.80% and 1.84% with means of -0.01% and +0.01% (scratch copies of the ten tt decks). Both are kept, and ``signoff sim signoff/omesteer.toml comparator --corner slow_cold --samples 10`` reads 1.03% and 1.01% sigma with means of +0.01% and -0.13%. The hysteresis is one or two 0.25 mV steps. Earlier attempts, each a run of the same bench: a 5 um comparator tail with the latch at twice its area (3.69 to 2.73% at tap 0, tt, kept), 400 fF input filters, a latch nMOS four times larger, an input pair four times larger (3.11%) and an input pair halved (larger offsets). A preamplifier pair of twice the area coupled det's steps onto tap (above).
+
+The calibration bench missed its CPU budget
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open. The comparison slot is now two clocks with the walk one slot ahead of its decisions, and entry 0's stage-1 walk strides (README), which took the search under the pilot from 0.58 to 0.44 us at tt. CALTAP_FIGURES
+
 Rows not met after three attempts
 ---------------------------------
 
-Offset at tap 0 and tap 7 (comparator bench, ten samples)
-   From 3.69% and 4.41% of dV0 at tt (2.06% and 2.76% at slow_cold) the rows went to 2.73% and 3.42% at tt and 1.66% and 2.20% at slow_cold. Attempts, each a ``signoff sim signoff/omesteer.toml comparator --samples 10`` run or a shorter one on the samples named: a 5 um comparator tail with the latch at twice its area (3.69 to 2.73% at tap 0, tt, kept), 400 fF input filters on det and tap (seven samples, the two outliers unchanged at +8.05 and -8.07 mV), a latch nMOS four times larger (four samples, offsets the same to 0.01 mV), an input pair four times larger (128/0.5 um with a 20 um tail, eight samples, 3.11%) and an input pair halved (larger offsets). The two outlier samples are not explained.
-
 Tap-0 level over the corners
-   Tap 0 lay at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger. The driver at half density (above) brought slow to -23.63 dBm, inside the aim and low enough for the level set, but fast now lies at -28.22 dBm, 1.2 dB below the aim's lower edge. That costs nothing in the calibration, because dV0 is set by lref and RL and the law is square there, but the spread over the corners, 4.58 dB, is still wider than the design wants.
-
-Detector settling
-   The settling row steps the pilot by +1.3 dB from a fixed -24 dBm. With the driver at half density the detector is more sensitive, so that step now lands near tap 0 and above it (0.96 dV0 at slow), and the row reads 1.73, 1.33, 1.95 and 1.59% of dV0 (tt, slow, slow_cold, fast) against 1%. The old detector met it only because -24 dBm held it at 0.39 to 0.86 dV0: stepped at the same detector level in a scratch copy of the bench, the old design read 1.59% at tt and 1.54% at slow. The pair-gate DC jumps 5 to 7 mV at a pilot step and relaxes for more than 12 ns, while the driver gate moves by 0.03 mV. Three attempts in scratch runs at tt: pair-gate resistors of 3.5 kohm instead of 7 kohm (1.43%, but 9% less detector output), the feed resistor at 2.6 kohm, which also halves the lift (1.35%), and a 148 fF coupling MIM instead of 290 fF (1.94%).
-
-CPU time of the sign-off
-   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open.
+   Tap 0 lay at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger. The driver at half density (above) brought slow to -23.63 dBm, inside the aim and low enough for the level set, but fast now lies at -28.22 dBm, 1.2 dB below the aim's lower edge. That costs nothing in the calibration, because dV0 is set by lref and RL and the law is square there, but the spread over the corners, 4.58 dB, is still wider than the design wants. With the 5 kohm gate resistors (above), tap 0 lies at -25.95, -23.32, -24.81 and -27.91 dBm (tt, slow, slow_cold, fast; detector bench, schematic), fast 0.9 dB below the aim's lower edge.
 
 Checks of the simulation set-up
 -------------------------------

@@ -148,3 +148,58 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
      - Minor
      - vbdet now biases the detector and replica gates, each through its own filter, from a wide pMOS diode at 42 uA.
      - netlist reading
+
+Review of the third landing
+---------------------------
+
+The third landing (extracted stage 1, detector driver at half density, a four-clock comparison slot) was read again against its clean-clone sign-off run, the calibration bench's counters, the benches' stimuli and the states data of that run. Each case below was measured unless it says otherwise. D2, D3 and D4 are left for a later change, the redraw of stage 1 and the logic flow, and nothing was done on them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - The band-step and phase rows swept the top placement in 0.5 dB steps. A placement 0.5 dB lower is the same lattice of targets moved by one index, so the nine placements tested one lattice, while the level set leaves the placement anywhere in 4 dB. Swept in 0.01 dB steps, band_step_rms read up to 0.208 dB against the printed 0.175.
+     - Rows read better than the chip
+     - The states post sweeps 401 placements from 0 to 4 dB in 0.01 dB steps for band_step_rms and phase_rms, and gain_max stays the figure of the 4 dB placement. A test's made-up table has its worst placement between two 0.5 dB points.
+     - states bench at every corner, tests/test_states_post.py
+   * - D2
+     - The drawn array's 19 fF from the cascode node to the output adds a quadrature current, and the phase rms of the selected states grew from about 1 to 5 to 7 degrees.
+     - Eats phase margin
+     - Left for a later change.
+     - none yet
+   * - D3
+     - The lines from the CG bypass MIMs to their gates (0.15 to 0.25 nH by estimate) are not in any run, because the extraction gives no inductance.
+     - Unmodelled, small by calculation
+     - Left for a later change.
+     - none yet
+   * - D4
+     - supply_power counts the analog rail alone, and the logic's clock-synchronous current never reaches the comparator.
+     - Binding row passes on part of the circuit
+     - Left for a later change, with the logic flow. The README says that the row counts the analog rail alone.
+     - none yet
+   * - D5
+     - cal_ctrl read above at the slot's end on the same rising edge on which the comparator starts its next evaluation, so a late decision could reach the state register inside the clock tree's insertion delay.
+     - Corrupts table entries
+     - cal_ctrl captures above in one flip-flop on the falling edge of the first clock of each slot, while the StrongARM is in reset and its latch holds the decision, and uses only that copy. The constraint of the above input in the flow comes with the flow.
+     - Icarus testbench (``make test``): decisions resolve 1.5 to 1.9 ns after the edge, one case inside a 0.5 ns insertion delay, and mutations that read above directly or capture it on the rising edge fail
+   * - D6
+     - The comparator bench ramped det by 1.63 mV a clock, so every offset was quantised to about 0.8 mV, and the row averaged the rising and falling trips, while every stored entry is a falling decision after a run of above decisions.
+     - Offset rows read coarse and from the wrong direction
+     - A voltage source in series with det steps the comparator input once a clock in the reset half, so the detector network stays settled and only the kick lands on it. The trip is searched in 0.25 mV steps (0.14% of dV0): the row figure is the falling trip after eight above decisions, and the rising trip and the hysteresis are printed beside it. The bench's lag had hidden a hysteresis of about -4.5 mV, which the preamplifier brought down to one step. Each side of the preamplifier pair is four devices, because the kit draws channel length once a device (design notes). The rows read 2.16% and 2.24% sigma at tt and stay open, and every other offset row is met.
+     - comparator bench with ten samples at tt and slow_cold
+   * - D7
+     - The detector rows were read with 47 fF in place of the comparator on det and tap.
+     - Detector rows read on a load the chip does not have
+     - The detector bench carries the clocked comparator and reads det - tap 20 ps before each rising edge, with a shorter stimulus (97 ns and 38 ns of pilot against 122 and 44). Its first run showed that the StrongARM's kick moved det by 80 mV at the read, so a preamplifier now stands between the detector filters and the StrongARM (design notes).
+     - detector bench at every corner
+   * - D8
+     - cal_tap cost 66 to 70 CPU minutes a corner, about 70% of it in the code walk under the final pilot, and the slot was four clocks because the detector settled slowly.
+     - CI far past its aim, the main job takes an hour
+     - The detector settles within 0.51% of dV0 in 8 ns at every corner (2 pF on each gate-bias node, 5 kohm gate resistors, 40 fF comparator filters behind the preamplifier). cal_ctrl compares every two clocks: codes and tap change at a slot's first edge, the decision taken at that edge judges the state of the slot before, and each walk steps on before the decision arrives. Entry 0's stage-1 walk strides four codes down and single steps back up. CALTAP_FIX
+     - cal_tap CPU time in the README

@@ -26,6 +26,8 @@ module cal_ctrl (
         S_WAIT,
         S_ON,
         S_LEVEL,
+        S_STRIDE,
+        S_CLIMB,
         S_COARSE,
         S_FINE,
         S_STORE,
@@ -39,7 +41,10 @@ module cal_ctrl (
     logic [1:0]  reset_sync;
     logic [1:0]  ack_sync;
     logic [7:0]  timer;
-    logic [1:0]  slot;
+    logic        slot;
+    logic        decision;
+    logic        valid;
+    logic [4:0]  judged;
     logic [2:0]  raises;
     logic        leveled;
     logic [4:0]  target;
@@ -49,10 +54,20 @@ module cal_ctrl (
     wire reset_n  = reset_sync[1];
     wire ack_seen = ack_sync[1];
 
-    // Codes and tap change as a slot starts. above is read on the edge that
-    // ends the slot, where it still holds the decision the comparator took
-    // one clock earlier, after three clocks of settling.
-    wire slot_end = (slot == 2'd3);
+    // A slot is two clocks, and codes and tap change as it starts. The
+    // comparison made at a slot's first edge judges the state of the slot
+    // before (judged), so each walk applies its next step before that
+    // decision arrives and takes its result from judged. The first slot end
+    // of a phase judged the state before the phase and is skipped (valid low).
+    wire slot_end = slot;
+
+    function automatic logic [4:0] lower(input logic [4:0] code, input logic [4:0] step);
+        lower = (code >= step) ? code - step : 5'd0;
+    endfunction
+
+    function automatic logic [4:0] higher(input logic [4:0] code);
+        higher = (code == 5'd31) ? code : code + 5'd1;
+    endfunction
 
     // Release reset synchronously
     always_ff @(posedge clk or negedge rst_n)
@@ -68,6 +83,16 @@ module cal_ctrl (
         else
             ack_sync <= {ack_sync[0], pilot_ack};
 
+    // Capture the comparator in the first clock of a slot
+    // The comparator is in reset while clk is low and its latch holds a
+    // resolved decision, so the falling edge keeps a late decision out of
+    // the state register.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n)
+            decision <= 1'b0;
+        else if (!slot)
+            decision <= above;
+
     // Store the found state
     always_ff @(posedge clk)
         if (entry_write)
@@ -78,7 +103,9 @@ module cal_ctrl (
         if (!reset_n) begin
             state       <= S_WAIT;
             timer       <= '0;
-            slot        <= '0;
+            slot        <= 1'b0;
+            valid       <= 1'b0;
+            judged      <= 5'd31;
             raises      <= '0;
             leveled     <= 1'b0;
             target      <= '0;
@@ -92,7 +119,7 @@ module cal_ctrl (
             cal_fail    <= 1'b0;
         end else begin
             entry_write <= 1'b0;
-            slot        <= slot + 2'd1;
+            slot        <= !slot;
 
             case (state)
                 // Let the bias settle before the pilot comes on
@@ -109,21 +136,24 @@ module cal_ctrl (
                 S_ON: begin
                     timer <= timer + 8'd1;
                     if (timer == 8'(PILOT_SETTLE - 1)) begin
-                        slot  <= '0;
+                        slot  <= 1'b0;
+                        valid <= 1'b0;
                         state <= S_LEVEL;
                     end
                 end
 
                 // Raise the pilot until tap 0 trips at full gain
                 S_LEVEL:
-                    if (slot_end) begin
-                        if (above) begin
+                    if (slot_end && !valid) begin
+                        valid <= 1'b1;
+                    end else if (slot_end) begin
+                        if (decision) begin
                             if (raises == 3'd0) begin
                                 state <= S_FAIL;
                             end else begin
                                 leveled <= 1'b1;
-                                slot    <= '0;
-                                state   <= S_COARSE;
+                                valid   <= 1'b0;
+                                state   <= S_STRIDE;
                             end
                         end else if (raises == 3'(MAX_RAISES)) begin
                             state <= S_FAIL;
@@ -134,49 +164,94 @@ module cal_ctrl (
                         end
                     end
 
+                // Stride stage 1 down four codes at a time for entry 0
+                S_STRIDE:
+                    if (slot_end) begin
+                        judged <= code1;
+                        valid  <= 1'b1;
+                        if (valid && decision && judged == 5'd0) begin
+                            code1 <= 5'd0;
+                            valid <= 1'b0;
+                            state <= S_FINE;
+                        end else if (valid && !decision && judged == 5'd31) begin
+                            code1 <= 5'd31;
+                            valid <= 1'b0;
+                            state <= S_FINE;
+                        end else if (valid && !decision) begin
+                            code1 <= judged + 5'd1;
+                            valid <= 1'b0;
+                            state <= S_CLIMB;
+                        end else begin
+                            code1 <= lower(code1, 5'd4);
+                        end
+                    end
+
+                // Walk stage 1 back up to the lowest code above the tap
+                S_CLIMB:
+                    if (slot_end) begin
+                        judged <= code1;
+                        valid  <= 1'b1;
+                        if (valid && (decision || judged == 5'd31)) begin
+                            code1 <= judged;
+                            valid <= 1'b0;
+                            state <= S_FINE;
+                        end else begin
+                            code1 <= higher(code1);
+                        end
+                    end
+
                 // Walk stage 1 down past the tap, then back one step
                 S_COARSE:
                     if (slot_end) begin
-                        if (!above) begin
-                            if (code1 != 5'd31)
-                                code1 <= code1 + 5'd1;
+                        judged <= code1;
+                        valid  <= 1'b1;
+                        if (valid && !decision) begin
+                            code1 <= higher(judged);
+                            valid <= 1'b0;
                             state <= S_FINE;
-                        end else if (code1 == 5'd0) begin
+                        end else if (valid && judged == 5'd0) begin
+                            code1 <= 5'd0;
+                            valid <= 1'b0;
                             state <= S_FINE;
                         end else begin
-                            code1 <= code1 - 5'd1;
+                            code1 <= lower(code1, 5'd1);
                         end
                     end
 
                 // Walk stage 2 down from 31 until below the tap
                 S_FINE:
                     if (slot_end) begin
-                        if (!above) begin
+                        judged <= code2;
+                        valid  <= 1'b1;
+                        if (valid && !decision) begin
+                            code2       <= judged;
                             entry_write <= 1'b1;
                             state       <= S_STORE;
-                        end else if (code2 == 5'd0) begin
+                        end else if (valid && judged == 5'd0) begin
                             state <= S_FAIL;
                         end else begin
-                            code2 <= code2 - 5'd1;
+                            code2 <= lower(code2, 5'd1);
                         end
                     end
 
-                // Hold the stored state for one clock, then move to the next target
+                // Hold the stored state for a slot, then move to the next target
                 S_STORE:
-                    if (target == 5'd31) begin
-                        cal_done <= 1'b1;
-                        pilot_en <= 1'b0;
-                        state    <= S_DONE;
-                    end else begin
-                        target  <= target + 5'd1;
-                        code2   <= 5'd31;
-                        tap_sel <= {tap_sel[6:0], tap_sel[7]};
-                        if (target[2:0] == 3'd7) begin
-                            timer <= '0;
-                            state <= S_REQUEST;
+                    if (slot_end) begin
+                        if (target == 5'd31) begin
+                            cal_done <= 1'b1;
+                            pilot_en <= 1'b0;
+                            state    <= S_DONE;
                         end else begin
-                            slot  <= '0;
-                            state <= S_COARSE;
+                            target  <= target + 5'd1;
+                            code2   <= 5'd31;
+                            tap_sel <= {tap_sel[6:0], tap_sel[7]};
+                            valid   <= 1'b0;
+                            if (target[2:0] == 3'd7) begin
+                                timer <= '0;
+                                state <= S_REQUEST;
+                            end else begin
+                                state <= S_COARSE;
+                            end
                         end
                     end
 
@@ -198,7 +273,8 @@ module cal_ctrl (
                     timer <= timer + 8'd1;
                     if (ack_seen) begin
                         pilot_up <= 1'b0;
-                        slot     <= '0;
+                        slot     <= 1'b0;
+                        valid    <= 1'b0;
                         if (leveled)
                             state <= S_COARSE;
                         else

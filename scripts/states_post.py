@@ -13,7 +13,12 @@ PILOT = 19e9
 CODES = 32
 TARGETS = 32
 STEP_DB = 0.5
-PLACEMENTS = [0.5 * index for index in range(9)]
+
+# Sweep the top target finely, because the level set of the calibration can place it anywhere
+# from 0 to 4 dB and a step error can lie between the 0.5 dB points
+TOP_RANGE_DB = 4.0
+SWEEP_STEP_DB = 0.01
+PLACEMENTS = [round(SWEEP_STEP_DB * index, 6) for index in range(round(TOP_RANGE_DB / SWEEP_STEP_DB) + 1)]
 
 
 class MeasurementError(Exception):
@@ -104,7 +109,7 @@ def search(gain, delta):
         while gain[code1, code2] > target:
             if code2 == 0:
                 raise PlacementError(
-                    f"placement {delta:.1f} dB fails at target {k} ({target:.3f} dB): "
+                    f"placement {delta:.2f} dB fails at target {k} ({target:.3f} dB): "
                     f"code 2 reached 0 at code 1 = {code1} with the gain still above")
             code2 -= 1
         entries.append((code1, code2))
@@ -143,12 +148,12 @@ def evaluate(frequency, s21, s11):
         "failures": [],
     }
 
-    # Run the search at every placement
+    # Run the search at every placement of the sweep
     for delta in PLACEMENTS:
         try:
             entries = search(gain, delta)
         except PlacementError as error:
-            result["failures"].append(str(error))
+            result["failures"].append((delta, str(error)))
             continue
         selected = np.array([phase[code1, code2] for code1, code2 in entries])
         result["placements"].append((delta, entries, phase_rms(selected)))
@@ -158,7 +163,9 @@ def evaluate(frequency, s21, s11):
 
     worst = max(result["placements"], key=lambda placement: placement[2])
     result["phase_rms_deg"] = worst[2]
-    result["gain_max_db"] = float(gain[result["placements"][-1][1][0]])
+    result["phase_rms_worst_delta_db"] = worst[0]
+    lowest = {delta: entries for delta, entries, _ in result["placements"]}[TOP_RANGE_DB]
+    result["gain_max_db"] = float(gain[lowest[0]])
 
     # Find the worst frequency and placement of the step error
     band_worst = max(result["band"], key=lambda placement: placement[1].max())
@@ -167,6 +174,12 @@ def evaluate(frequency, s21, s11):
     result["band_step_worst_ghz"] = float(frequency[index] / 1e9)
     result["band_step_worst_delta_db"] = band_worst[0]
     return result
+
+
+def shown(delta, result):
+    """Placements printed in the tables: the 0.5 dB points and the worst of the sweep."""
+    worst = (result.get("phase_rms_worst_delta_db"), result.get("band_step_worst_delta_db"))
+    return abs(delta / STEP_DB - round(delta / STEP_DB)) < 1e-9 or delta in worst
 
 
 def report(result):
@@ -192,13 +205,25 @@ def report(result):
     print()
 
     # Placements of the top target
-    print("placements of the top target")
+    print(f"placements of the top target, {len(PLACEMENTS)} from 0 to {TOP_RANGE_DB:.0f} dB "
+          f"in {SWEEP_STEP_DB:.2f} dB steps, 0.5 dB points and the worst shown")
     print("  delta_db  top_db  bottom_db  phase_rms_deg  entry0  entry31")
     for delta, entries, rms in result["placements"]:
-        print(f"  {delta:8.1f}  {gain[entries[0]]:6.3f}  {gain[entries[-1]]:9.3f}  {rms:13.3f}"
-              f"  {entries[0][0]:2d},{entries[0][1]:2d}  {entries[-1][0]:2d},{entries[-1][1]:2d}")
-    for failure in result["failures"]:
-        print(f"  {failure}")
+        if shown(delta, result):
+            print(f"  {delta:8.2f}  {gain[entries[0]]:6.3f}  {gain[entries[-1]]:9.3f}  {rms:13.3f}"
+                  f"  {entries[0][0]:2d},{entries[0][1]:2d}  {entries[-1][0]:2d},{entries[-1][1]:2d}")
+
+    # Failures at the 0.5 dB points and at each end of a run of failures
+    failed = [delta for delta, _ in result["failures"]]
+    for delta, failure in result["failures"]:
+        index = PLACEMENTS.index(delta)
+        before = PLACEMENTS[index - 1] if index > 0 else None
+        after = PLACEMENTS[index + 1] if index + 1 < len(PLACEMENTS) else None
+        if shown(delta, result) or before not in failed or after not in failed:
+            print(f"  {failure}")
+    if failed:
+        print(f"  {len(failed)} of {len(PLACEMENTS)} placements fail the search, from {failed[0]:.2f} dB "
+              f"to {failed[-1]:.2f} dB")
     print()
 
     # Step error over the band for each placement
@@ -208,10 +233,17 @@ def report(result):
     print(f"  delta_db  {frequency[0] / 1e9:5.1f}GHz  {frequency[pilot] / 1e9:5.1f}GHz  "
           f"{frequency[-1] / 1e9:5.1f}GHz  worst_db  at_ghz")
     for delta, rms in result["band"]:
-        index = int(np.argmax(rms))
-        print(f"  {delta:8.1f}  {rms[0]:8.3f}  {rms[pilot]:8.3f}  {rms[-1]:8.3f}  {rms[index]:8.3f}"
-              f"  {frequency[index] / 1e9:6.2f}")
+        if shown(delta, result):
+            index = int(np.argmax(rms))
+            print(f"  {delta:8.2f}  {rms[0]:8.3f}  {rms[pilot]:8.3f}  {rms[-1]:8.3f}  {rms[index]:8.3f}"
+                  f"  {frequency[index] / 1e9:6.2f}")
     print()
+
+    # Worst placements of the sweep
+    if not result["failures"]:
+        print(f"worst phase rms at a placement of {result['phase_rms_worst_delta_db']:.2f} dB, "
+              f"worst step error at {result['band_step_worst_delta_db']:.2f} dB")
+        print()
 
     print(f"range_db = {result['range_db']:.4f}")
     print(f"s11_max_db = {result['s11_max_db']:.4f}")
@@ -219,7 +251,7 @@ def report(result):
         print(f"gain_max_db = {result['gain_max_db']:.4f}")
         print(f"phase_rms_deg = {result['phase_rms_deg']:.4f}")
         print(f"band_step_worst_ghz = {result['band_step_worst_ghz']:.2f}")
-        print(f"band_step_worst_delta_db = {result['band_step_worst_delta_db']:.1f}")
+        print(f"band_step_worst_delta_db = {result['band_step_worst_delta_db']:.2f}")
         print(f"band_step_rms_db = {result['band_step_rms_db']:.4f}")
 
 
@@ -239,7 +271,8 @@ def main():
         return 1
     report(result)
     if result["failures"]:
-        print(f"states_post: {len(result['failures'])} placements fail the search", file=sys.stderr)
+        print(f"states_post: {len(result['failures'])} of {len(PLACEMENTS)} placements fail the search",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -16,9 +16,9 @@ cw_ld ld vss 10f  $ wire load estimate
 * Filter the gate bias of the detector and of the replica separately, each fed from vbdet
 * through its own resistor, so that no RF from the detector gate reaches a diode or the replica.
 xrbdf vbdet vbd vss rppd w=0.5u l=10u  $ 5.2 kohm
-xcbd vbd vdd cap_cmim w=10u l=10u  $ 150 fF, short enough to settle inside a slot
+xcbd vbd vdd cap_cmim w=36u l=36u  $ 2 pF, takes the charge that the gate returns after a pilot step, so the bias hardly moves
 xrbrf vbdet vbr vss rppd w=0.5u l=10u  $ 5.2 kohm, equal to the detector side
-xcbr vbr vdd cap_cmim w=10u l=10u  $ 150 fF
+xcbr vbr vdd cap_cmim w=36u l=36u  $ 2 pF, equal to the detector side
 
 * Lift both pair gates about 24 mV above vbdet. The quiet current halves, and with it the
 * quiet imbalance, while the rectified current at the taps hardly moves.
@@ -27,11 +27,11 @@ xrtr vdd vbr vss rppd w=0.5u l=154u  $ equal to the detector side
 
 * detector gate, RF from the driver
 xcc ld gdet cap_cmim w=14u l=14u  $ 290 fF, 14x the pair gate
-xrbd vbd gdet vss rppd w=0.5u l=13.5u  $ 7 kohm, the gate returns to its bias in 2 ns after a pilot step
+xrbd vbd gdet vss rppd w=0.5u l=9.64u  $ 5 kohm, returns the gate to its bias in about 2 ns; 3.5 kohm cost 0.5 dB of drive
 
 * replica gate, quiet, same network
 xcr vdd grep cap_cmim w=14u l=14u  $ matches the detector gate network
-xrbr vbr grep vss rppd w=0.5u l=13.5u  $ matches the detector gate resistor
+xrbr vbr grep vss rppd w=0.5u l=9.64u  $ matches the detector gate resistor
 
 * Detector and replica devices, split to average the channel-length mismatch. The quiet
 * current is kept low because the quiet imbalance scales with it and the rectified current
@@ -62,6 +62,6 @@ xc1r rep vss cap_cmim w=8.2u l=8.2u  $ 100 fF
 * second pole, matched to the tap path of the ladder
 xr2 dd dm vss rppd w=2u l=42.694u  $ 1.239 RL, equal to every tap path of the ladder
 xmsw dm vdd det vss sg13_lv_nmos w=2u l=0.13u  $ always on, copies the tap switch
-xc2 det vss cap_cmim w=11.5u l=11.5u  $ 200 fF, sets the kickback left at the decision equal on both comparator inputs
+xc2 det vss cap_cmim w=5.1u l=5.1u  $ 40 fF, behind the comparator preamplifier det settles to 0.6% of dV0 in 8 ns
 cw_det det vss 5f  $ wire load estimate
 .ends power_det

@@ -35,6 +35,6 @@ xm1 p1 s1 tap vss sg13_lv_nmos w=2u l=0.13u
 xm0 n0 s0 tap vss sg13_lv_nmos w=2u l=0.13u
 
 * comparator-side filter, equal to the detector output
-xc2 tap vss cap_cmim w=11.5u l=11.5u  $ 200 fF
+xc2 tap vss cap_cmim w=5.1u l=5.1u  $ 40 fF
 cw_tap tap vss 5f  $ wire load estimate
 .ends ref_ladder

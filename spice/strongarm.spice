@@ -5,10 +5,18 @@
 xmc1 clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmc2 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u
 
-* pMOS input pair, the inputs sit between 0 and 0.5 V
+* pMOS input pair, the inputs sit between 0 and 0.5 V. The kit draws channel length once a
+* device, so each side is four devices that average their draws. Two fingers each keep the
+* drain area of x1 and x2.
 xmt tail clkb vdd vdd sg13_lv_pmos w=5u l=0.13u  $ holds the pair near threshold for gain ahead of the latch, 3 um kept a decision at slow
-xm1 x1 inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=4  $ 16 um2, 0.8 mV sigma for the pair, l = 1 um gave 8 mV of hysteresis
-xm2 x2 inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=4
+xm1a x1 inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2  $ 16 um2 a side, 0.8 mV sigma for the pair, l = 1 um gave 8 mV of hysteresis
+xm1b x1 inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm1c x1 inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm1d x1 inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm2a x2 inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm2b x2 inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm2c x2 inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xm2d x2 inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * regenerative latch
 xm3 o1 o2 x1 vdd sg13_lv_pmos w=16u l=0.4u ng=4  $ 6.4 um2, divided by the pair gain at the input

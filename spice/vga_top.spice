@@ -6,6 +6,7 @@
 .include out_buffer.spice
 .include power_det.spice
 .include ref_ladder.spice
+.include cmp_preamp.spice
 .include strongarm.spice
 
 .subckt vga_top rf_in rf_out code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4
@@ -38,7 +39,8 @@ cw_out rf_out vss 20f  $ wire load estimate
 xdet rf_out ldet det rep vbdrv vbdet vdd vss power_det
 xldet vdd ldet ind_q10 l=1.1n  $ detector driver load, the value its block run uses
 xlad rep lref tap tap_sel0 tap_sel1 tap_sel2 tap_sel3 tap_sel4 tap_sel5 tap_sel6 tap_sel7 vdd vss ref_ladder
-xcmp det tap clk above vdd vss strongarm
+xpre det tap pdet ptap vdd vss cmp_preamp  $ inverts, so the StrongARM takes its outputs crossed
+xcmp ptap pdet clk above vdd vss strongarm
 
 * supply decoupling
 xcdec1 vdd vss cap_cmim w=60u l=60u  $ 5.4 pF

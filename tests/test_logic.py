@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -46,24 +48,36 @@ def run_bench_on(source, tmp_path):
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
 
 
-def mutated(old, new):
+def mutated(*edits):
     source = (ROOT / "rtl/cal_ctrl.sv").read_text()
-    assert source.count(old) == 1, old
-    return source.replace(old, new)
+    for old, new in edits:
+        assert source.count(old) == 1, old
+        source = source.replace(old, new)
+    return source
 
 
-def test_bench_catches_early_sampling(tmp_path):
-    print("comparator read one clock early", flush=True)
-    source = mutated("wire slot_end = (slot == 2'd3);", "wire slot_end = (slot == 2'd2);")
-    result = run_bench_on(source, tmp_path)
+MUTATIONS = [
+    ("comparator read directly at the slot end",
+     [("    logic        decision;\n", "    wire         decision = above;\n"),
+      ("        if (!reset_n)\n            decision <= 1'b0;\n"
+       "        else if (!slot)\n            decision <= above;\n", "        begin end\n")],
+     "normal run"),
+    ("comparator captured on the rising edge",
+     [("always_ff @(negedge clk or negedge reset_n)", "always_ff @(posedge clk or negedge reset_n)")],
+     "decision inside the clock insertion delay"),
+    ("acknowledge not awaited low",
+     [("if (!ack_seen) begin\n                        pilot_up <= 1'b1;",
+       "if (1'b1) begin\n                        pilot_up <= 1'b1;")],
+     "acknowledge held 10 clocks"),
+    ("stride ends without walking back",
+     [("state <= S_CLIMB;", "state <= S_FINE;")],
+     "normal run"),
+]
+
+
+@pytest.mark.parametrize("name, edits, failing_case", MUTATIONS, ids=[m[0] for m in MUTATIONS])
+def test_bench_catches_mutation(name, edits, failing_case, tmp_path):
+    print(name, flush=True)
+    result = run_bench_on(mutated(*edits), tmp_path)
     assert result.returncode != 0
-    assert " 0 failed" not in result.stdout
-
-
-def test_bench_catches_stale_acknowledge(tmp_path):
-    print("acknowledge not awaited low", flush=True)
-    source = mutated("if (!ack_seen) begin\n                        pilot_up <= 1'b1;",
-                     "if (1'b1) begin\n                        pilot_up <= 1'b1;")
-    result = run_bench_on(source, tmp_path)
-    assert result.returncode != 0
-    assert "acknowledge held 10 clocks" in result.stdout
+    assert f"check(s) failed in {failing_case}" in result.stdout

@@ -24,13 +24,26 @@ def table_gain(code1, code2):
 
 
 def grid_gain(code1, code2):
-    """Stage 1 steps of 4 dB and stage 2 steps of 0.5 dB, every state but the top 0.25 dB low.
+    """Stage 1 steps of 4 dB and stage 2 steps of 0.5 dB from 19.745 dB at (31,30), the top at 20 dB.
 
-    Every target then picks a state exactly 0.25 dB below it, except the top target at a
-    placement of 0 dB, which picks the top state itself.
+    The entries then lie exactly 0.5 dB apart at every placement but 0 dB, where entry 0 is the
+    top state, 0.255 dB above the ladder of the rest. No target of a placement on the 0.01 dB
+    sweep comes within 0.005 dB of a state.
     """
-    offset = 0.0 if (code1, code2) == (31, 31) else 0.25
-    return 20.0 - 4.0 * (31 - code1) - 0.5 * (31 - code2) - offset
+    if (code1, code2) == (31, 31):
+        return 20.0
+    return 19.745 - 4.0 * (31 - code1) - 0.5 * (30 - code2)
+
+
+def fine_gain(code1, code2):
+    """Stage 1 steps of 1.5 dB and stage 2 steps of 0.05 dB from 19.975 dB at (31,30), the top at 20 dB.
+
+    Each state below the top is picked over a 0.05 dB window of the target, and no target of a
+    placement on the 0.01 dB sweep comes within 0.005 dB of a state.
+    """
+    if (code1, code2) == (31, 31):
+        return 20.0
+    return 19.975 - 1.5 * (31 - code1) - 0.05 * (30 - code2)
 
 
 def tilted(tilts):
@@ -141,7 +154,12 @@ def test_failed_placement(tmp_path):
     write_states(tmp_path, gain=lambda code1, code2: 20.0 - 0.5 * (31 - code1) - 0.1 + 0.037 * (code2 - 31))
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "placement 4.0 dB fails" in result.stdout
+    assert "placement 4.00 dB fails" in result.stdout
+
+    # Target 31 passes the lowest state, 16.647 dB below the top, from a placement of 1.147 dB
+    assert "placement 1.15 dB fails at target 31" in result.stdout
+    assert "placement 1.14 dB fails" not in result.stdout
+    assert "286 of 401 placements fail" in result.stderr
     assert "gain_max_db =" not in result.stdout
     assert "phase_rms_deg =" not in result.stdout
 
@@ -161,7 +179,7 @@ def test_band_step_rms_by_hand():
 
 
 def test_band_step_known_figures(tmp_path):
-    # 4% tilt at 21.2 GHz: at placements from 0.5 dB every step is 0.02 dB short
+    # 4% tilt at 21.2 GHz: at every placement but 0 dB every step is 0.02 dB short
     write_states(tmp_path, gain=grid_gain, band=tilted([0.0, 0.0, 0.04]))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -171,11 +189,11 @@ def test_band_step_known_figures(tmp_path):
     assert values["band_step_rms_db"] == pytest.approx(expected, abs=1e-4)
     assert values["band_step_worst_ghz"] == pytest.approx(21.2)
 
-    # At a placement of 0 dB entry 0 is the top state, 0.25 dB above the rest
+    # At a placement of 0 dB entry 0 is the top state, 0.255 dB above the rest
     frequency, s21, s11 = read_states(write_states(tmp_path, gain=grid_gain, band=tilted([0.0, 0.0, 0.04])))
     band = dict(evaluate(frequency, s21, s11)["band"])
-    assert band[0.0][1] == pytest.approx(ladder_rms([0.0] + [-0.25] * 31), abs=1e-6)
-    assert band[0.0][2] == pytest.approx(ladder_rms([0.0] + [0.96 * -0.25 + 0.02 * k for k in range(1, 32)]), abs=1e-6)
+    assert band[0.0][1] == pytest.approx(ladder_rms([0.0] + [-0.255] * 31), abs=1e-6)
+    assert band[0.0][2] == pytest.approx(ladder_rms([0.0] + [0.96 * -0.255 + 0.02 * k for k in range(1, 32)]), abs=1e-6)
     assert band[2.0] == pytest.approx([0.0, 0.0, expected], abs=1e-6)
 
 
@@ -187,20 +205,49 @@ def test_worst_band_frequency_in_both_orders(tmp_path, first, last):
     assert values["band_step_worst_ghz"] == pytest.approx(17.7 if first > last else 21.2)
 
 
-@pytest.mark.parametrize("top, bottom, worst_delta", [(-1.0, 2.0, 0.0), (-0.5, 5.0, 4.0)])
+@pytest.mark.parametrize("top, bottom, worst_delta", [(-1.0, 2.0, 0.0), (-0.5, 5.0, 3.76)])
 def test_worst_band_placement_in_both_orders(tmp_path, top, bottom, worst_delta):
-    # At 17.7 GHz, (31,31) moves only the placement of 0 dB and (27,24) only that of 4 dB
-    spikes = {(31, 31): top, (27, 24): bottom}
+    # At 17.7 GHz, (31,31) moves only the placement of 0 dB and (27,23) only those above 3.755 dB
+    spikes = {(31, 31): top, (27, 23): bottom}
     band = lambda code1, code2, index: spikes.get((code1, code2), 0.0) if index == 0 else 0.0
     write_states(tmp_path, gain=grid_gain, band=band)
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    rms = {0.0: ladder_rms([0.0] + [-0.25 - top] * 31), 4.0: ladder_rms([0.0] * 31 + [bottom])}
-    assert rms[0.0] != pytest.approx(rms[4.0], abs=0.1)
+    rms = {0.0: ladder_rms([0.0] + [-0.255 - top] * 31), 3.76: ladder_rms([0.0] * 31 + [bottom])}
+    assert rms[0.0] != pytest.approx(rms[3.76], abs=0.1)
     assert values["band_step_rms_db"] == pytest.approx(rms[worst_delta], abs=1e-4)
     assert values["band_step_worst_delta_db"] == worst_delta
     assert values["band_step_worst_ghz"] == pytest.approx(17.7)
+
+
+@pytest.mark.parametrize("first, last, worst_delta", [(1.0, 0.6, 1.23), (0.6, 1.0, 2.63)])
+def test_worst_placement_between_half_decibel_points(tmp_path, first, last, worst_delta):
+    # (31,5) is entry 0 only for placements from 1.23 to 1.27 dB and (30,7) only from 2.63 to 2.67 dB
+    spikes = {(31, 5): first, (30, 7): last}
+    band = lambda code1, code2, index: spikes.get((code1, code2), 0.0) if index == 0 else 0.0
+    phase = {(31, 5): BASE_PHASE + 30.0 * first, (30, 7): BASE_PHASE + 30.0 * last}
+    path = write_states(tmp_path, gain=fine_gain, phase=phase, band=band)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["band_step_rms_db"] == pytest.approx(ladder_rms([0.0] + [-1.0] * 31), abs=1e-4)
+    assert values["band_step_worst_delta_db"] == worst_delta
+    assert values["band_step_worst_ghz"] == pytest.approx(17.7)
+    assert values["phase_rms_deg"] == pytest.approx(spike_rms(30.0), abs=1e-3)
+
+    # Read the sweep at the 0.5 dB points alone
+    frequency, s21, s11 = read_states(path)
+    sweep = evaluate(frequency, s21, s11)
+    points = [delta for delta, _ in sweep["band"] if delta % 0.5 == 0]
+    assert len(points) == 9
+    band = dict(sweep["band"])
+    assert max(band[delta].max() for delta in points) == pytest.approx(ladder_rms([0.0] + [-0.025] * 31), abs=1e-6)
+    rms = {delta: value for delta, _, value in sweep["placements"]}
+    assert max(rms[delta] for delta in points) == pytest.approx(0.0, abs=1e-6)
+
+    # Entry 2 picks (31,5) at a placement 1 dB lower
+    assert band[0.25][0] == pytest.approx(ladder_rms([0.0] * 31 + [first]), abs=1e-6)
 
 
 def test_band_edge_without_transmission(tmp_path):

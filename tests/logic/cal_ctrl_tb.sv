@@ -10,6 +10,7 @@ module cal_ctrl_tb;
 
     // Stimulus and DUT
     logic       clk = 1'b0;
+    logic       comparator_clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       above = 1'b0;
     logic       pilot_ack = 1'b0;
@@ -22,7 +23,15 @@ module cal_ctrl_tb;
     logic       cal_done;
     logic       cal_fail;
 
-    always #(PERIOD / 2) clk = ~clk;
+    // Clocks
+    // The comparator sees each edge the insertion delay before the flops do.
+    // With no insertion delay the #0 still lets it sample ahead of the flops.
+    real insertion = 0.0;
+
+    initial forever begin
+        #(PERIOD / 2 - insertion) comparator_clk = ~comparator_clk;
+        #(insertion) clk = ~clk;
+    end
 
     cal_ctrl dut (
         .clk       (clk),
@@ -65,6 +74,10 @@ module cal_ctrl_tb;
     int  release_hold;
     bit  never_ack;
     bit  never_release;
+    real resolve_min;
+    real resolve_max;
+    int  dip_code;
+    real dip_db;
 
     task automatic defaults;
         pilot_start_dbm = -56.0;
@@ -76,6 +89,11 @@ module cal_ctrl_tb;
         release_hold    = 0;
         never_ack       = 1'b0;
         never_release   = 1'b0;
+        insertion       = 0.0;
+        resolve_min     = 1.5;
+        resolve_max     = 1.9;
+        dip_code        = -1;
+        dip_db          = 0.0;
     endtask
 
     // Gain of a state, from the share of CG width that reaches each load
@@ -83,8 +101,10 @@ module cal_ctrl_tb;
         return 20.0 * $log10((1.0 + code * (ratio - 1.0) / 31.0) / ratio);
     endfunction
 
+    // A dip at one stage-1 code models a carry glitch
     function automatic real gain_db(input int c1, input int c2);
-        return gain_max_db + stage_db(c1, coarse_ratio) + stage_db(c2, fine_ratio);
+        return gain_max_db + stage_db(c1, coarse_ratio) + stage_db(c2, fine_ratio)
+               - (c1 == dip_code ? dip_db : 0.0);
     endfunction
 
     function automatic bit ideal_above(input int level, input int c1, input int c2, input int tap);
@@ -148,7 +168,7 @@ module cal_ctrl_tb;
         end
     end
 
-    // Ideal comparator, deciding on every rising edge
+    // Ideal comparator, deciding on every rising edge of its clock
     int edges = 0;
     int last_change = 0;
     int tap_errors = 0;
@@ -163,9 +183,11 @@ module cal_ctrl_tb;
         return -1;
     endfunction
 
-    always @(posedge clk) begin : comparator
+    always @(posedge comparator_clk) begin : comparator
         int  tap;
         bit  decision;
+        real resolve;
+        edges = edges + 1;
         tap = tap_index(tap_sel);
         if (tap < 0) begin
             tap_errors++;
@@ -173,12 +195,16 @@ module cal_ctrl_tb;
         end
         decision = pilot_on && ideal_above(level, code1, code2, tap);
 
-        // Invert decisions taken less than three clocks after a change, so
-        // that a search reading them early stores the wrong states.
+        // Invert decisions taken less than two edges after a change, so that
+        // a search judging a state with less than 8 ns of settling stores the
+        // wrong states.
         if (edges - last_change < 2)
             decision = !decision;
-        above <= #0.2 decision;
-        edges = edges + 1;
+
+        // Resolve late in the high phase, so that a design reading above on a
+        // rising edge reads the comparison of the edge before.
+        resolve = resolve_min + (resolve_max - resolve_min) * ($urandom % 101) / 100.0;
+        above <= #(resolve) decision;
     end
 
     // Unknown outputs, sampled on both edges once reset has been applied
@@ -196,6 +222,73 @@ module cal_ctrl_tb;
             if (reset_unknown <= 5)
                 $display("  FAIL at %0t ns: unknown output", $realtime);
         end
+
+    // Applied states, each held for at least one slot
+    logic [17:0] held_state;
+    int  held_clocks;
+    bit  hold_armed = 1'b0;
+    int  short_holds;
+
+    always @(negedge clk)
+        if (!rst_n || cal_done || cal_fail) begin
+            hold_armed = 1'b0;
+        end else if (!hold_armed || {code1, code2, tap_sel} !== held_state) begin
+            if (hold_armed && held_clocks < 2) begin
+                short_holds++;
+                if (short_holds <= 5)
+                    $display("  state (%0d, %0d, %b) held %0d clock(s) before %0t ns",
+                             held_state[17:13], held_state[12:8], held_state[7:0],
+                             held_clocks, $realtime);
+            end
+            hold_armed  = 1'b1;
+            held_state  = {code1, code2, tap_sel};
+            held_clocks = 1;
+        end else begin
+            held_clocks++;
+        end
+
+    // Entry 0 from the end of the level set to its table write
+    int entry0_clocks;
+    int entry0_timer;
+    int entry0_codes [64];
+    int entry0_count;
+
+    always @(negedge clk)
+        if (!rst_n) begin
+            entry0_clocks = -1;
+            entry0_timer  = -1;
+            entry0_count  = 0;
+        end else if (dut.leveled === 1'b1 && entry0_clocks < 0) begin
+            if (entry0_timer < 0) begin
+                entry0_timer    = 0;
+                entry0_codes[0] = code1;
+                entry0_count    = 1;
+            end else begin
+                entry0_timer++;
+                if (code1 != entry0_codes[entry0_count - 1] && entry0_count < 64) begin
+                    entry0_codes[entry0_count] = code1;
+                    entry0_count++;
+                end
+            end
+            if (dut.entry_write === 1'b1)
+                entry0_clocks = entry0_timer;
+        end
+
+    // Clocks of each later entry, from the last write or the last raise
+    int entry_clocks [32];
+    int entry_timer = 0;
+    bit up_was = 1'b0;
+
+    always @(negedge clk) begin
+        entry_timer++;
+        if (up_was && !pilot_up)
+            entry_timer = 0;
+        up_was = pilot_up;
+        if (dut.entry_write === 1'b1) begin
+            entry_clocks[dut.target] = entry_timer;
+            entry_timer = 0;
+        end
+    end
 
     // Table writes seen inside the DUT
     logic [9:0] written [32];
@@ -215,6 +308,16 @@ module cal_ctrl_tb;
     bit         expect_fail;
     int         expect_raises;
 
+    // Comparisons of entry 0, and of a single-step walk for comparison
+    int stride_codes [32];
+    int stride_probes;
+    int climb_probes;
+    int fine_probes;
+    int single_probes;
+    int single_code1;
+    int expect_entry0_clocks;
+    int expect_clocks [32];
+
     task automatic run_model;
         int  c1, c2, raises, lvl;
         bit  stop;
@@ -222,6 +325,11 @@ module cal_ctrl_tb;
         c2 = 31;
         raises = 0;
         expect_fail = 1'b0;
+        stride_probes = 0;
+        climb_probes = 0;
+        fine_probes = 0;
+        single_probes = 0;
+        expect_entry0_clocks = -1;
         for (int k = 0; k < 32; k++)
             expected[k] = 'x;
 
@@ -242,26 +350,69 @@ module cal_ctrl_tb;
         if (expect_fail)
             return;
 
-        // Targets
+        // Single-step stage 1 of entry 0, counted only
         lvl = raises;
+        single_code1 = 31;
+        forever begin
+            single_probes++;
+            if (!ideal_above(lvl, single_code1, 31, 0)) begin
+                if (single_code1 < 31)
+                    single_code1++;
+                break;
+            end
+            if (single_code1 == 0)
+                break;
+            single_code1--;
+        end
+
+        // Targets
         for (int k = 0; k < 32; k++) begin
             if (k > 0 && k % 8 == 0) begin
                 lvl++;
                 expect_raises++;
             end
             c2 = 31;
-            forever begin
-                if (!ideal_above(lvl, c1, c2, k % 8)) begin
-                    if (c1 < 31)
-                        c1++;
-                    break;
+            if (k == 0) begin
+                // Stride down by four, then climb back in single steps
+                forever begin
+                    stride_codes[stride_probes] = c1;
+                    stride_probes++;
+                    if (ideal_above(lvl, c1, c2, 0)) begin
+                        if (c1 == 0)
+                            break;
+                        c1 = c1 >= 4 ? c1 - 4 : 0;
+                    end else begin
+                        if (c1 == 31)
+                            break;
+                        forever begin
+                            c1++;
+                            climb_probes++;
+                            if (ideal_above(lvl, c1, c2, 0) || c1 == 31)
+                                break;
+                        end
+                        break;
+                    end
                 end
-                if (c1 == 0)
-                    break;
-                c1--;
+            end else begin
+                expect_clocks[k] = k % 8 == 0 ? 0 : 2;
+                forever begin
+                    expect_clocks[k] += 2;
+                    if (!ideal_above(lvl, c1, c2, k % 8)) begin
+                        if (c1 < 31)
+                            c1++;
+                        break;
+                    end
+                    if (c1 == 0)
+                        break;
+                    c1--;
+                end
             end
             stop = 1'b0;
             forever begin
+                if (k == 0)
+                    fine_probes++;
+                else
+                    expect_clocks[k] += 2;
                 if (!ideal_above(lvl, c1, c2, k % 8)) begin
                     expected[k] = {5'(c1), 5'(c2)};
                     break;
@@ -275,6 +426,16 @@ module cal_ctrl_tb;
             end
             if (stop)
                 return;
+
+            // Each walk takes one slot more than its comparisons, because
+            // its first decision judged the state before it.
+            if (k == 0) begin
+                expect_entry0_clocks = 2 * (stride_probes + 1 + fine_probes + 1);
+                if (climb_probes > 0)
+                    expect_entry0_clocks += 2 * (climb_probes + 1);
+            end else begin
+                expect_clocks[k] += 4;
+            end
         end
     endtask
 
@@ -295,6 +456,7 @@ module cal_ctrl_tb;
         raises_seen = 0;
         protocol_errors = 0;
         tap_errors = 0;
+        short_holds = 0;
         rst_n = 1'b1;
     endtask
 
@@ -351,6 +513,34 @@ module cal_ctrl_tb;
             check(written[k] === expected[k],
                   $sformatf("entry %0d is (%0d, %0d), model (%0d, %0d)", k,
                             written[k][9:5], written[k][4:0], expected[k][9:5], expected[k][4:0]));
+        check_slots();
+        check_entry0();
+        for (int k = 1; k < 32; k++)
+            check(entry_clocks[k] == expect_clocks[k],
+                  $sformatf("entry %0d took %0d clocks, model %0d", k, entry_clocks[k],
+                            expect_clocks[k]));
+    endtask
+
+    task automatic check_slots;
+        check(short_holds == 0, $sformatf("%0d state(s) held less than two clocks", short_holds));
+    endtask
+
+    // Entry 0 strides as the model does and in the model's number of slots
+    task automatic check_entry0;
+        bit strides;
+        check(entry0_clocks == expect_entry0_clocks,
+              $sformatf("entry 0 written %0d clocks after the level set, model %0d",
+                        entry0_clocks, expect_entry0_clocks));
+        strides = entry0_count >= stride_probes;
+        for (int k = 0; k < stride_probes && strides; k++)
+            strides = entry0_codes[k] == stride_codes[k];
+        check(strides, "entry 0 applies the model's stride codes in order");
+        for (int k = 1; k < stride_probes && k < entry0_count; k++)
+            check(entry0_codes[k] == (entry0_codes[k - 1] >= 4 ? entry0_codes[k - 1] - 4 : 0),
+                  $sformatf("stride step %0d goes from %0d to %0d", k,
+                            entry0_codes[k - 1], entry0_codes[k]));
+        $display("  entry 0: %0d stride and %0d climb comparisons, %0d single-step, %0d clocks",
+                 stride_probes, climb_probes, single_probes, entry0_clocks);
     endtask
 
     // Each stored state lies below its tap, and one fine step up lies above
@@ -372,6 +562,7 @@ module cal_ctrl_tb;
         if (modelled)
             check(expect_fail, "model expects failure");
         check(!pilot_en && !pilot_up, "pilot released on cal_fail");
+        check_slots();
         repeat (600) @(posedge clk);
         #0.1;
         check(cal_fail && !cal_done && !pilot_en && !pilot_up, "cal_fail held");
@@ -396,7 +587,7 @@ module cal_ctrl_tb;
     // Time-out of each handshake phase
     task automatic check_time_out(input bit after_fall);
         int clocks;
-        int low;
+        int expected;
         run_model();
         apply_reset();
         wait (pilot_up === 1'b1);
@@ -410,11 +601,12 @@ module cal_ctrl_tb;
             clocks++;
         end
         check(cal_fail, "cal_fail after a missing acknowledge");
-        // A release is awaited only when the next raise is due, one slot
-        // after pilot_up falls
-        low = after_fall ? 260 : 256;
-        check(clocks >= low && clocks <= low + 4,
-              $sformatf("time-out after %0d clocks, expected %0d to %0d", clocks, low, low + 4));
+        // S_UP and S_REQUEST give up after 256 clocks, and cal_fail follows a
+        // clock later. A release is awaited only when the next raise is due,
+        // after the skipped and the deciding slot of the level set (4 clocks).
+        expected = after_fall ? 256 + 4 + 1 : 256 + 1;
+        check(clocks == expected,
+              $sformatf("time-out after %0d clocks, expected %0d", clocks, expected));
         check(!pilot_en && !pilot_up && !cal_done, "pilot released on time-out");
     endtask
 
@@ -430,6 +622,10 @@ module cal_ctrl_tb;
               $sformatf("pilot_en after %0d clocks, expected %0d", wait_clocks, 256 + RESET_SYNC));
         check_success();
         check_ladder();
+        check(expected[0][9:5] == 5'd26, "model stores entry 0 inside a stride (code1 26)");
+        check(stride_probes + climb_probes < single_probes,
+              $sformatf("entry 0 stage 1 takes %0d comparisons, single steps %0d",
+                        stride_probes + climb_probes, single_probes));
         end_case("normal run");
 
         start_case("gain_sel read-out");
@@ -456,6 +652,59 @@ module cal_ctrl_tb;
         calibrate();
         check_success();
         end_case("reset during the search");
+
+        start_case("lowest code above the tap on a stride code");
+        defaults();
+        tap0_dbm = -25.1;
+        calibrate();
+        check(expected[0][9:5] == 5'd27, "model stores entry 0 at code1 27");
+        check_success();
+        check_ladder();
+        end_case("lowest code above the tap on a stride code");
+
+        start_case("stage-1 dip stepped over by the stride");
+        defaults();
+        tap0_dbm = -26.55;
+        dip_code = 25;
+        dip_db   = 2.0;
+        calibrate();
+        check(expected[0][9:5] == 5'd22 && single_code1 == 26,
+              $sformatf("model strides to code1 %0d, single steps stop at %0d",
+                        expected[0][9:5], single_code1));
+        check_success();
+        check_ladder();
+        end_case("stage-1 dip stepped over by the stride");
+
+        start_case("stage 1 still above at code 0");
+        defaults();
+        tap0_dbm     = -27.2;
+        coarse_ratio = 1.3;
+        fine_ratio   = 8.0;
+        calibrate();
+        check(expected[0][9:5] == 5'd0 && climb_probes == 0, "model ends the stride at code1 0");
+        check(entry0_clocks < 2 * (single_probes + 1 + fine_probes + 1),
+              $sformatf("entry 0 takes %0d clocks, a single-step walk %0d", entry0_clocks,
+                        2 * (single_probes + 1 + fine_probes + 1)));
+        check_success();
+        check_ladder();
+        end_case("stage 1 still above at code 0");
+
+        start_case("decision resolving early");
+        defaults();
+        resolve_min = 0.2;
+        resolve_max = 0.2;
+        calibrate();
+        check_success();
+        end_case("decision resolving early");
+
+        start_case("decision inside the clock insertion delay");
+        defaults();
+        insertion   = 0.5;
+        resolve_min = 0.2;
+        resolve_max = 0.2;
+        calibrate();
+        check_success();
+        end_case("decision inside the clock insertion delay");
 
         start_case("above already at the start level");
         defaults();

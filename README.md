@@ -1,6 +1,6 @@
 # omesteer
 
-omesteer is a K-band current-steering variable-gain amplifier for the receive channel of a 17.7 to 21.2 GHz SATCOM phased-array beamformer on IHP SG13G2. It gives 32 gain states 0.5 dB apart over a 15.5 dB range. At power-up it calibrates itself: a square-law detector at the output, an rppd reference ladder and a StrongARM comparator let the calibration logic pick, from the 1024 raw states of the two steering stages, the 32 that best fit the ladder while a 19 GHz pilot is applied.
+omesteer is a K-band current-steering variable-gain amplifier for the receive channel of a 17.7 to 21.2 GHz SATCOM phased-array beamformer on IHP SG13G2. It gives 32 gain states 0.5 dB apart over a 15.5 dB range. At power-up it calibrates itself: a square-law detector at the output, an rppd reference ladder and a StrongARM comparator behind a preamplifier let the calibration logic pick, from the 1024 raw states of the two steering stages, the 32 that best fit the ladder while a 19 GHz pilot is applied.
 
 ```
  rf_in --Lg--+--[stage1]--Ld1--+--[stage2]--Ld2--+--[out_buffer]--+--> rf_out (50 ohm)
@@ -8,7 +8,7 @@ omesteer is a K-band current-steering variable-gain amplifier for the receive ch
                      |                  |                    [power_det]--Ldet
  [bias_cgm]  vb1 vb2 vcas vbsf vbdrv vbdet                    det |  rep
                      |                  |                         |    \
-                [cal_ctrl] <--above-- [strongarm] <--tap-- [ref_ladder] <-- lref
+      [cal_ctrl] <-above- [strongarm] <- [cmp_preamp] <-tap- [ref_ladder] <-- lref
  clk, rst_n, pilot_ack --> cal_ctrl --> pilot_en, pilot_up, tap_sel[7:0], cal_done, cal_fail
 ```
 
@@ -45,6 +45,18 @@ Every figure below comes from the run `signoff run signoff/omesteer.toml` that `
 At every corner the logic waited, asked for the pilot, set the level and stored entry 0, after 0.58 (tt), 0.57 (slow), 0.47 (slow_cold) and 0.50 us (fast) of pilot. Tap 0 lies at -26.26 (tt), -23.63 (slow), -25.15 (slow_cold) and -28.22 dBm (fast) at rf_out (detector bench), so the highest pilot of the level set, -32 dBm at the input, reaches it at every corner with G(31,31) of 9.95 dB at slow. The whole analog top draws 22.8 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.50 (slow) to 1.13 dB (fast) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner. The detector settling row was met before only because its fixed -24 dBm step lay below tap 0; with the more sensitive detector it lies near tap 0 (design notes).
 
 Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps and reads within 0.61% of dV0 of 0.5 ps steps (design notes).
+
+### Comparison slot
+
+cal_ctrl takes one decision every two clocks (8 ns at 250 MHz), and the walk runs one slot ahead of its decisions. The StrongARM evaluates at every rising edge while clk is high, and its latch holds the decision while clk is low.
+
+| Edge | What happens |
+|---|---|
+| First rising edge of a slot | Codes and tap take the next state of the walk. The StrongARM decides on the state of the slot before, which has had 8 ns to settle. |
+| Falling edge after it | cal_ctrl captures above in one flip-flop, while the StrongARM is in reset. |
+| Next first rising edge | cal_ctrl uses the captured decision. A walk that ends on it drops the state that it has already applied and takes its result from the state judged. |
+
+Entry 0 walks stage 1 down four codes at a time from 31 and back up one code at a time to the lowest code above the tap, then stage 2 down from 31. Every later entry walks stage 1 down one code at a time from the previous entry's code. The first slot of each walk and of each level-set comparison is skipped, because its decision judged the state before the walk. A two-stage comparator keeps the StrongARM's kick off det and tap: a static pMOS preamplifier (cmp_preamp, gain about 6, 0.12 mW) drives the StrongARM, so the 40 fF filters on det and tap settle within 0.6% of dV0 in 8 ns.
 
 ### Stage 1 drawn
 
