@@ -18,7 +18,7 @@ test: build
 # Run the main job: the whole circuit calibrating one tap at typical. The time comes from
 # the README's cost table, and a table without a cal_tap row stops the target.
 calibrate: build
-	@cost=$$(sed -n 's/^| cal_tap | \([0-9]*\) s (tt) .*/\1/p' README.md); \
+	@cost=$$(sed -n 's/^| cal_tap | \([0-9]*\) s (tt).*/\1/p' README.md); \
 	test -n "$$cost" || { echo "calibrate: no cal_tap row in the README's cost table"; exit 1; }; \
 	echo "calibrate: cal_tap at $(CORNER), about $$((cost / 60)) CPU minutes at tt on the machine of the README's cost table"
 	$(SIGNOFF) sim $(CONFIG) cal_tap --corner $(CORNER) --out build/signoff/calibrate

@@ -175,7 +175,7 @@ The StrongARM kicked det and tap by tens of millivolts
    The detector bench now carries the clocked comparator on det and tap and reads det - tap 20 ps before each rising edge. Its first run at tt read det 82 mV below its quiet level with the old 200 fF filters and 134 mV below with 40 fF, and tap 52 and 77 mV below. The StrongARM's 16 um2 input devices form and lose their channel charge at every edge, and the charge differs between the two sides with det - tap, so every read away from the trip was distorted. With 200 fF the settling read 7.8% and the tap shift 16.8% of dV0, and ``signoff sim signoff/omesteer.toml cal_tap --corner tt`` with 40 fF filters stored entry 0 at -0.706 dB. A preamplifier (cmp_preamp) now stands between the filters and the StrongARM: a pMOS pair on a resistor tail, cascodes with their gates on vss and 6 kohm loads, a gain of about 6 for 0.12 mW. Behind it det reads its quiet level at the edges to within 0.12 mV (dV0 of 183.43 mV against 183.54 mV from the operating point at tt).
 
 A wide preamplifier pair coupled det's steps onto tap
-   With a 28/0.25 um pair, tap moved by 1.5 mV (0.74% of dV0) 4 ns after the +1.3 dB step at slow. As det crosses the tap, the tail current moves to the tap device, and the tail node carries that device's gate charge onto tap. A 4 pF MIM on the tail made it worse (0.81%). The pair is now 14/0.25 um. The detector bench (``signoff sim signoff/omesteer.toml detector --corner tt,slow,slow_cold,fast``, schematic) reads a settling error of 0.37, 0.26, 0.47 and 0.51% of dV0 8 ns after the step, a tap shift of 0.21, 0.35, 0.28 and 0.21%, a tap spacing error of 0.027, 0.019, 0.036 and 0.040 dB, and tap 0 at -25.95, -23.32, -24.81 and -27.91 dBm at rf_out (tt, slow, slow_cold, fast). With the detector-side hold MIM on vbdet instead of vbd (the planted fault of this row) the same bench read 1.22% at tt and 1.18% at slow_cold.
+   With a 28/0.25 um pair, tap moved by 1.5 mV (0.74% of dV0) 4 ns after the +1.3 dB step at slow. As det crosses the tap, the tail current moves to the tap device, and the tail node carries that device's gate charge onto tap. A 4 pF MIM on the tail made it worse (0.81%). The pair is now 14/0.25 um, 0.35% at slow. With the preamplifier as it now stands (its pair four devices a side, 6 kohm loads) and the StrongARM's pair split, the clean-clone sign-off run reads a settling error of 0.40, 0.28, 0.49 and 0.48% of dV0 8 ns after the step, a tap shift of 0.25, 0.41, 0.32 and 0.38%, a tap spacing error of 0.027, 0.019, 0.036 and 0.039 dB, and tap 0 at -25.95, -23.32, -24.81 and -27.90 dBm at rf_out (tt, slow, slow_cold, fast, detector bench, schematic). With the detector-side hold MIM on vbdet instead of vbd (the planted fault of this row) the same bench read 1.22% at tt and 1.18% at slow_cold.
 
 The comparator's outliers came from one length draw a device
    The comparator bench's two samples near +8 and -8 mV were traced in scratch copies of their decks (tt, tap-0 falling trip), with the draws of one device group switched off at a time through a copy of the kit's device wrapper that still takes every draw, so the other devices kept theirs (the kit's own mm_ok=0 skips the draws and moves every later device's). With every MOS draw off the trips were +2.15 and +2.89 mV. In sample 7 (-6.32 mV) the input pair gave -3.25 mV, mostly its channel lengths (504.35 against 496.81 nm), the latch nMOS -2.75 mV and the latch pMOS -2.25 mV. In sample 5 (+9.43 mV) the input pair gave +3.5 mV and the latch pMOS +3.0 mV, again mostly length. The kit draws length and width once an instance, whatever its finger count, so a 32 um pair in four fingers averaged nothing. Each evaluation lifts both inputs by about 225 mV as the channel forms, and the offset depended on how that kick landed on the det and tap networks, so the ramp's old lag had hidden a hysteresis of about -4.5 mV. Splitting every side of the pair and of both latches into four devices of two fingers, which keeps the node capacitances, took the tap-0 sigma of the circuit without the preamplifier from 4.53 to 2.25 mV. Behind the preamplifier (above), which takes the kick, only the input pair is split: the latch split added 12 devices, evaluated at every time step of the pilot, for little at the input, and with all 18 more devices cal_tap ran past 1110 CPU s at tt and slow (four runs at once).
@@ -184,19 +184,22 @@ The offset rows were read from both trips and in coarse steps
    The comparator bench now steps det through a source in series with it once a clock, in the reset half, and reads the falling trip after eight above decisions in 0.25 mV steps (0.14% of dV0), with the rising trip and the hysteresis printed beside it. Before this change the rows read 2.73% (tap 0) and 3.42% (tap 7) of dV0 sigma at tt and 1.66% and 2.20% at slow_cold, with both trips averaged. With the preamplifier and its pair split into four devices a side, the StrongARM alone read 2.71% and 2.78% at tt. Splitting the StrongARM's input pair as well gave 2.01% and 2.09%, a 6 kohm preamplifier load alone 2.20% and 2.27%, and both together 1.80% and 1.84% with means of -0.01% and +0.01% (scratch copies of the ten tt decks). Both are kept, and ``signoff sim signoff/omesteer.toml comparator --corner slow_cold --samples 10`` reads 1.03% and 1.01% sigma with means of +0.01% and -0.13%. The hysteresis is one or two 0.25 mV steps. Earlier attempts, each a run of the same bench: a 5 um comparator tail with the latch at twice its area (3.69 to 2.73% at tap 0, tt, kept), 400 fF input filters, a latch nMOS four times larger, an input pair four times larger (3.11%) and an input pair halved (larger offsets). A preamplifier pair of twice the area coupled det's steps onto tap (above).
 
 The calibration bench missed its CPU budget
-   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open. The comparison slot is now two clocks with the walk one slot ahead of its decisions, and entry 0's stage-1 walk strides (README), which took the search under the pilot from 0.58 to 0.44 us at tt. CALTAP_FIGURES
+   See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open. The comparison slot is now two clocks with the walk one slot ahead of its decisions, and entry 0's stage-1 walk strides (README), which took the search under the pilot from 0.58 to 0.44 us at tt. With four cal_tap runs at once on the same machine (README), it took 1066 (tt), 1051 (slow), 1061 (slow_cold) and 937 CPU s (fast), against 2000 s at tt one run at a time before, and stored entry 0 at -0.036, -0.021, -0.080 and -0.028 dB against its tap (``signoff sim signoff/omesteer.toml cal_tap --corner tt,slow,slow_cold,fast -j 4``, stage 1 extracted). The first runs of the new slot also showed what the comparator costs here: with the StrongARM's latch split as well as its pair (18 more devices, evaluated at every time step of the pilot), tt and slow ran past 1110 CPU s.
 
 Rows not met after three attempts
 ---------------------------------
 
 Tap-0 level over the corners
-   Tap 0 lay at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger. The driver at half density (above) brought slow to -23.63 dBm, inside the aim and low enough for the level set, but fast now lies at -28.22 dBm, 1.2 dB below the aim's lower edge. That costs nothing in the calibration, because dV0 is set by lref and RL and the law is square there, but the spread over the corners, 4.58 dB, is still wider than the design wants. With the 5 kohm gate resistors (above), tap 0 lies at -25.95, -23.32, -24.81 and -27.91 dBm (tt, slow, slow_cold, fast; detector bench, schematic), fast 0.9 dB below the aim's lower edge.
+   Tap 0 lay at -20.41 dBm at rf_out at slow, above the -21 dBm edge of the aim. Attempts: a pair bias divider of 120 kohm (-20.56 dBm, from a three-level run), a 40 kohm pull-up on the driver gate (-20.02 dBm) and a driver of 44 and 48 um (-20.00 dBm). The 80 kohm divider that halved the quiet current costs 0.9 dB at slow, and without it slow sat at -21.28 dBm but the offset at tt was larger. The driver at half density (above) brought slow to -23.63 dBm, inside the aim and low enough for the level set, but fast now lies at -28.22 dBm, 1.2 dB below the aim's lower edge. That costs nothing in the calibration, because dV0 is set by lref and RL and the law is square there, but the spread over the corners, 4.58 dB, is still wider than the design wants. With the 5 kohm gate resistors (above), tap 0 lies at -25.95, -23.32, -24.81 and -27.90 dBm (tt, slow, slow_cold, fast; detector bench, schematic), fast 0.9 dB below the aim's lower edge.
 
 Checks of the simulation set-up
 -------------------------------
 
 Poly resistors are noisy in .noise
    A 10 um by 1 um rppd was compared with an ideal resistor of 2.6 kohm at 1 MHz and 27 C (a scratch deck outside the project). Their output noise densities were 6.60 and 6.55 nV per root hertz, and 4kTR gives 6.56. The noise figure therefore counts the gate-bias and load resistors of the kit.
+
+cal_tap's operating point at slow_cold needs the transient fallback
+   Since the preamplifier loads became 6 kohm, the operating point of the whole circuit in cal_tap at slow_cold fails dynamic gmin, true gmin and source stepping, and ngspice's transient op finds it (the sign-off prints a note). A scratch copy of the deck's operating point converged directly with 4 kohm and 5.3 kohm loads and failed with 5.6 kohm and 6 kohm, and a nodeset on the StrongARM's output latch or on the preamplifier's tail and drains did not change that. The solution it finds has det, tap and the preamplifier nodes where the other benches put them (det 16.6 mV, tap 232.9 mV, the preamplifier tail 756 mV), with the output latch in whichever state it lands. The bench holds reset for 20 ns and the logic waits 1 us before the pilot, and the quiet level is read from 0.6 us, so the start does not enter the figures: entry 0 at slow_cold lay at -0.080 dB against the tap, as in the runs that converged directly with 4 kohm loads (-0.081 dB). The cause inside the solver was not found.
 
 Design-review runs
 ------------------

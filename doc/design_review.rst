@@ -164,7 +164,7 @@ The third landing (extracted stage 1, detector driver at half density, a four-cl
      - Fix
      - Covering run
    * - D1
-     - The band-step and phase rows swept the top placement in 0.5 dB steps. A placement 0.5 dB lower is the same lattice of targets moved by one index, so the nine placements tested one lattice, while the level set leaves the placement anywhere in 4 dB. Swept in 0.01 dB steps, band_step_rms read up to 0.208 dB against the printed 0.175.
+     - The band-step and phase rows swept the top placement in 0.5 dB steps. A placement 0.5 dB lower is the same lattice of targets moved by one index, so the nine placements tested one lattice, while the level set leaves the placement anywhere in 4 dB. Swept in 0.01 dB steps, band_step_rms read 0.204 (tt), 0.181 (slow), 0.175 (slow_cold) and 0.208 dB (fast) against the printed 0.168, 0.133, 0.175 and 0.168, and phase_rms rose by 0.05 to 0.17 degrees.
      - Rows read better than the chip
      - The states post sweeps 401 placements from 0 to 4 dB in 0.01 dB steps for band_step_rms and phase_rms, and gain_max stays the figure of the 4 dB placement. A test's made-up table has its worst placement between two 0.5 dB points.
      - states bench at every corner, tests/test_states_post.py
@@ -191,7 +191,7 @@ The third landing (extracted stage 1, detector driver at half density, a four-cl
    * - D6
      - The comparator bench ramped det by 1.63 mV a clock, so every offset was quantised to about 0.8 mV, and the row averaged the rising and falling trips, while every stored entry is a falling decision after a run of above decisions.
      - Offset rows read coarse and from the wrong direction
-     - A voltage source in series with det steps the comparator input once a clock in the reset half, so the detector network stays settled and only the kick lands on it. The trip is searched in 0.25 mV steps (0.14% of dV0): the row figure is the falling trip after eight above decisions, and the rising trip and the hysteresis are printed beside it. The bench's lag had hidden a hysteresis of about -4.5 mV, which the preamplifier brought down to one step. Each side of the preamplifier pair is four devices, because the kit draws channel length once a device (design notes). The rows read 2.16% and 2.24% sigma at tt and stay open, and every other offset row is met.
+     - A voltage source in series with det steps the comparator input once a clock in the reset half, so the detector network stays settled and only the kick lands on it. The trip is searched in 0.25 mV steps (0.14% of dV0): the row figure is the falling trip after eight above decisions, and the rising trip and the hysteresis are printed beside it. The bench's lag had hidden a hysteresis of about -4.5 mV, which the preamplifier brought down to one step. Each side of the StrongARM pair and of the preamplifier pair is four devices, because the kit draws channel length once a device, and the preamplifier's 6 kohm loads give it a gain of about 6 (design notes). The sigma rows read 1.80% (tap 0) and 1.84% (tap 7) of dV0 at tt and 1.03% and 1.01% at slow_cold, and every mean lies within 0.14%.
      - comparator bench with ten samples at tt and slow_cold
    * - D7
      - The detector rows were read with 47 fF in place of the comparator on det and tap.
@@ -201,5 +201,5 @@ The third landing (extracted stage 1, detector driver at half density, a four-cl
    * - D8
      - cal_tap cost 66 to 70 CPU minutes a corner, about 70% of it in the code walk under the final pilot, and the slot was four clocks because the detector settled slowly.
      - CI far past its aim, the main job takes an hour
-     - The detector settles within 0.51% of dV0 in 8 ns at every corner (2 pF on each gate-bias node, 5 kohm gate resistors, 40 fF comparator filters behind the preamplifier). cal_ctrl compares every two clocks: codes and tap change at a slot's first edge, the decision taken at that edge judges the state of the slot before, and each walk steps on before the decision arrives. Entry 0's stage-1 walk strides four codes down and single steps back up. CALTAP_FIX
+     - The detector settles within 0.49% of dV0 in 8 ns at every corner (2 pF on each gate-bias node, 5 kohm gate resistors, 40 fF comparator filters behind the preamplifier). cal_ctrl compares every two clocks: codes and tap change at a slot's first edge, the decision taken at that edge judges the state of the slot before, and each walk steps on before the decision arrives. Entry 0's stage-1 walk strides four codes down and single steps back up. cal_tap now takes 1066 (tt), 1051 (slow), 1061 (slow_cold) and 937 CPU s (fast) with four runs at once, and one whole ``signoff run`` adds up to 129 CPU minutes (README).
      - cal_tap CPU time in the README

@@ -20,31 +20,31 @@ Every figure below comes from the run `signoff run signoff/omesteer.toml` that `
 
 | Row | Limit | tt | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.094 | +0.035 | +0.043 | +0.022 |
-| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 27.46 |  |  |  |
+| Calibration of one tap, chosen state against the tap in detector power (cal_tap) | -0.6 to +0.1 dB | -0.036 | -0.021 | -0.080 | -0.028 |
+| Supply power while calibrating (cal_tap, tt only) | at most 32 mW | 27.52 |  |  |  |
 | Raw gain range at 19 GHz (states) | at least 16.5 dB | 21.41 | 21.37 | 21.50 | 21.37 |
-| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 5.95 | 7.61 |  |
-| RMS phase of the 32 selected states at 19 GHz, worst placement (states) | at most 8 degrees | 5.30 | 5.88 | 6.53 | 5.19 |
+| Highest calibrated gain at 19 GHz, top target 4 dB below the highest state (states, slow corners) | at least 4 dB |  | 5.96 | 7.61 |  |
+| RMS phase of the 32 selected states at 19 GHz, worst placement in 0.01 dB steps (states) | at most 8 degrees | 5.39 | 5.95 | 6.70 | 5.24 |
 | Worst input reflection, every state, 17.7 to 21.2 GHz (states) | at most -7 dB | -12.48 | -11.75 | -13.06 | -13.04 |
-| RMS step error of the states picked at 19 GHz, worst of band and placement (states, own) | at most 0.22 dB | 0.168 | 0.133 | 0.175 | 0.168 |
+| RMS step error of the states picked at 19 GHz, worst of band and of placement in 0.01 dB steps (states, own) | at most 0.22 dB | 0.204 | 0.181 | 0.175 | 0.208 |
 | Least mu from 0.5 to 60 GHz over 124 states (stab) | at least 1 | 1.099 | 1.128 | 1.138 | 1.078 |
-| Bias start-up to 2% of final current after a 100 ns ramp (startup) | at most 1000 ns | 219 | 280 | 276 | 163 |
-| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -41.44 | -38.49 |  |
-| Offset at tap 0 referred to the detector, sigma of ten samples (comparator, own) | at most 2% of dV0 | 2.73 (unmet) |  | 1.66 |  |
-| Offset at tap 0, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.69 |  | -0.57 |  |
-| Offset at tap 7, sigma of ten samples (comparator, own) | at most 2% of dV0 | 3.42 (unmet) |  | 2.21 (unmet) |  |
-| Offset at tap 7, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.29 |  | +0.45 |  |
-| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.028 | 0.024 | 0.035 | 0.046 |
-| Detector settling error in its slot (detector, own) | at most 1% of dV0 | 1.73 (unmet) | 1.33 (unmet) | 1.95 (unmet) | 1.59 (unmet) |
-| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.19 | 0.12 | 0.09 | 0.31 |
+| Bias start-up to 2% of final current after a 100 ns ramp (startup) | at most 1000 ns | 219 | 280 | 275 | 163 |
+| Sidebands of a 10 mV 50 MHz supply tone at maximum gain (supply, slow corners) | at most -35 dBc |  | -41.43 | -38.48 |  |
+| Offset at tap 0 referred to the detector, falling trip, sigma of ten samples (comparator, own) | at most 2% of dV0 | 1.80 |  | 1.03 |  |
+| Offset at tap 0, falling trip, mean of ten samples (comparator, own) | -1 to +1% of dV0 | -0.01 |  | +0.01 |  |
+| Offset at tap 7, falling trip, sigma of ten samples (comparator, own) | at most 2% of dV0 | 1.84 |  | 1.01 |  |
+| Offset at tap 7, falling trip, mean of ten samples (comparator, own) | -1 to +1% of dV0 | +0.01 |  | -0.13 |  |
+| Tap spacing in output power, worst deviation from 0.5 dB (detector, own) | at most 0.05 dB | 0.027 | 0.019 | 0.036 | 0.039 |
+| Detector settling error 8 ns after a pilot step, read by the comparator (detector, own) | at most 1% of dV0 | 0.40 | 0.28 | 0.49 | 0.48 |
+| Tap-0 threshold shift after the strongest pilot (detector, own) | at most 0.5% of dV0 | 0.25 | 0.41 | 0.32 | 0.38 |
 | Noise figure at maximum gain, 19 GHz (noise, stretch) | at most 8 dB | 5.01 | 6.51 | 4.54 | 3.89 |
 | Output 1-dB compression point at 19 GHz (compress, stretch) | at least -5 dBm | -7.63 (unmet) | -8.00 (unmet) | -9.35 (unmet) | -7.69 (unmet) |
 | RMS gain-step error after calibration (model) | at most 0.4 dB | not built yet | | | |
 | Model against transistors at the 32 selected states (model) | at most 0.3 dB | not built yet | | | |
 
-At every corner the logic waited, asked for the pilot, set the level and stored entry 0, after 0.58 (tt), 0.57 (slow), 0.47 (slow_cold) and 0.50 us (fast) of pilot. Tap 0 lies at -26.26 (tt), -23.63 (slow), -25.15 (slow_cold) and -28.22 dBm (fast) at rf_out (detector bench), so the highest pilot of the level set, -32 dBm at the input, reaches it at every corner with G(31,31) of 9.95 dB at slow. The whole analog top draws 22.8 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.50 (slow) to 1.13 dB (fast) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner. The detector settling row was met before only because its fixed -24 dBm step lay below tap 0; with the more sensitive detector it lies near tap 0 (design notes).
+At every corner the logic waited, asked for the pilot, set the level and stored entry 0, after 0.44 (tt), 0.46 (slow), 0.40 (slow_cold) and 0.37 us (fast) of pilot. Tap 0 lies at -25.95 (tt), -23.32 (slow), -24.81 (slow_cold) and -27.90 dBm (fast) at rf_out (detector bench), so the highest pilot of the level set, -32 dBm at the input, reaches it at every corner with G(31,31) of 9.96 dB at slow. The whole analog top draws 22.8 mA at tt with the comparator idle (states bench). The logic's own power is not in these figures yet, so supply_power counts the analog rail alone. At the top pilot window (-20 dBm at the input) the amplifier at maximum gain is 0.50 (slow) to 1.14 dB (fast) into compression (compression bench). The output 1-dB point, a stretch row, misses at every corner. cal_tap's operating point at slow_cold converges only through ngspice's transient fallback, which the sign-off notes (design notes).
 
-Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps and reads within 0.61% of dV0 of 0.5 ps steps (design notes).
+Rows not met or not built yet are listed with their reasons in signoff/pending, which CI prints. The detector bench integrates trapezoidally at 1 ps steps, which read within 0.61% of dV0 of 0.5 ps steps on the detector before its preamplifier and new filters (design notes).
 
 ### Comparison slot
 
@@ -72,29 +72,30 @@ The picture is made by `make layout-picture` (layout/plot_layout.py). The output
 
 ## Simulation cost
 
-CPU (user) time of each bench at one corner with one ngspice thread, from `/usr/bin/time` around `signoff sim`, one run at a time on an otherwise idle machine (AMD EPYC, 8 cores, one thread a core). The runs of one `signoff run` are counted from the sign-off configuration, and their sum is each bench's time at the corner measured, times its corners and samples:
+CPU (user) time of each bench at one corner with one ngspice thread, on an AMD EPYC machine with 8 cores, one thread a core. cal_tap, detector and comparator were measured on this circuit with six runs sharing the machine: cal_tap at its four corners at once (`signoff sim signoff/omesteer.toml cal_tap --corner tt,slow,slow_cold,fast -j 4`, each run's time read from `ps` every 5 s), beside the detector at tt and the comparator's ten tt samples one after another (`/usr/bin/time` around `signoff sim`). The other benches keep the figures of the previous circuit, measured one run at a time on the otherwise idle machine. That circuit lacked the comparator preamplifier and the split StrongARM pair, 16 of the whole circuit's 190 devices. The runs of one `signoff run` are counted from the sign-off configuration:
 
 | Bench | CPU time at one corner | Runs in one `signoff run` | CPU minutes in one `signoff run` | Note |
 |---|---|---|---|---|
-| cal_tap | 2000 s (tt) | 4 | 133.3 | 0.58 us of pilot in the search at tt |
-| detector | 208 s (tt) | 4 | 13.9 | 122 ns and 44 ns of pilot at 1 ps steps |
-| comparator | 253 s for ten samples (tt) | 20 | 8.4 | ten mismatch samples at tt and at slow_cold |
-| compress | 104 s (tt) | 4 | 6.9 | nine input levels of 1.5 ns at 1 ps steps |
-| supply | 97 s (slow) | 2 | 3.2 | trapezoidal at 1 ps steps |
-| states | 75 s (tt) | 4 | 5.0 | 1024 states, 36 frequencies each |
-| stab | 17 s (tt) | 4 | 1.1 | 124 states |
-| startup | 11 s (tt) | 4 | 0.7 | |
-| noise | 2 s (tt) | 4 | 0.2 | |
+| cal_tap | 1066 s (tt), 1051 s (slow), 1061 s (slow_cold), 937 s (fast) | 4 | 68.6 | 0.44 us of pilot in the search at tt, 0.46 us at slow |
+| detector | 230 s (tt) | 4 | 15.3 | 97 ns and 38 ns of pilot at 1 ps steps, with the clocked comparator |
+| comparator | 207 s for ten samples (tt) | 20 | 6.9 | ten mismatch samples at tt and at slow_cold |
+| compress | 104 s (tt) | 4 | 6.9 | previous circuit |
+| supply | 97 s (slow) | 2 | 3.2 | previous circuit |
+| states | 75 s (tt) | 4 | 5.0 | previous circuit; the post's placement sweep adds about 0.4 s |
+| stab | 17 s (tt) | 4 | 1.1 | previous circuit |
+| startup | 11 s (tt) | 4 | 0.7 | previous circuit |
+| noise | 2 s (tt) | 4 | 0.2 | previous circuit |
 | band-step fault | 75 s (tt) | 4 | 5.0 | reruns the states bench at four corners |
+| settling fault | 230 s (tt) | 4 | 15.3 | reruns the detector bench at four corners |
 | stage1 configuration | 40 s for the whole run | 1 | 0.7 | DRC, LVS, extraction, stage1_range at four corners and the layout fault (`signoff run signoff/stage1.toml -j 1`) |
 
-The sum is 178 CPU minutes, within the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours. cal_tap carries 133 of them at 33 minutes a corner, against the 20 a corner that leaves room on a slower machine, so the item stays open in signoff/pending with its attempts in the design notes. Runs slow down when they share the machine: the clean-clone `.ci/run` of this change, with up to eight runs at once, took 46 minutes of wall time and 224 CPU minutes of user time in all (build, tests and both configurations, from `/usr/bin/time` around it), and cal_tap about 43 CPU minutes at tt there. The same benches took about twice as long on the Intel Xeon at 2.0 GHz of the previous measurement (cal_tap 66 to 70 minutes a corner, 328 CPU minutes for a whole clean-clone `.ci/run` under load). Under the pilot cal_tap's time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low.
+The sum is 129 CPU minutes, within the 200 that the project allows itself so that a 2-core machine finishes CI inside two hours, and cal_tap takes at most 18 CPU minutes a corner, within its 20. Runs slow down when they share the machine: the clean-clone `.ci/run` of this change, with up to eight runs at once, took 24 minutes of wall time and 138 CPU minutes of user time in all (build, tests and both configurations, from `/usr/bin/time` around it), and its longest cal_tap runs took about 19 CPU minutes there. Under the pilot cal_tap's time steps are set by the RF circuit with the detector pair's non-quasi-static model, and its integration is not loosened, because the design notes show that looser settings read the detector several percent low.
 
 ## Set-up
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Magic, Python 3 with numpy, pytest and the klayout module, GNU make, and `signoff`, the sign-off command that the project needs. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending.
 
-Run the main job, the whole circuit calibrating one tap at typical (about 35 CPU minutes on the machine of the cost table above):
+Run the main job, the whole circuit calibrating one tap at typical. It prints its time from the cost table above (about 17 CPU minutes):
 
     make calibrate
 
@@ -102,6 +103,6 @@ Run the tests (measurement scripts, the layout's resistor marker and the Icarus 
 
     make test
 
-`signoff run` also plants two faults from tests/faults/ in a copy of the project: stage 2's bit-2 gates swapped, which the band-step row must catch, and a trim switch of the stage-1 layout on the wrong code net, which LVS must catch.
+`signoff run` also plants three faults from tests/faults/ in a copy of the project: stage 2's bit-2 gates swapped, which the band-step row must catch, the detector's gate-bias hold MIM on the wrong net, which the detector settling row must catch, and a trim switch of the stage-1 layout on the wrong code net, which LVS must catch.
 
 `make sim BENCH=states CORNER=tt` runs one bench at one corner. `make signoff` runs the whole sign-off of the circuit, which CI runs on every configuration in signoff/ (omesteer and stage1). `make layout` draws stage 1, and `make layout-drc`, `layout-lvs` and `layout-extract` check it. The design-review runs are `make review-ladder`, `review-comparator`, `review-detector`, `review-steps`, `review-phase`, `review-compress`, `review-integration` and `review-integration-detector`. Two long runs stay outside CI: `make review-crossed` runs each block's shortest bench at the crossed corners, and `make mismatch` runs cal_tap at tt with three fixed mismatch seeds.
