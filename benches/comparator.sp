@@ -272,25 +272,14 @@ foreach tapnum 0 7
   let hysteresis_pct = 100*(off_rise - off_fall)/dv0
   let kick_hi_mv = 1e3*(k_hi - d_set)
   let kick_lo_mv = 1e3*(k_lo - d_set)
-  if $tapnum = 0
-    echo "offset_tap0_mv = $&offset_mv"
-    echo "offset_tap0_pct = $&offset_pct"
-    echo "offset_rise_tap0_mv = $&rise_mv"
-    echo "offset_rise_tap0_pct = $&rise_pct"
-    echo "hysteresis_tap0_mv = $&hysteresis_mv"
-    echo "hysteresis_tap0_pct = $&hysteresis_pct"
-    echo "kick_hi_tap0_mv = $&kick_hi_mv"
-    echo "kick_lo_tap0_mv = $&kick_lo_mv"
-  else
-    echo "offset_tap7_mv = $&offset_mv"
-    echo "offset_tap7_pct = $&offset_pct"
-    echo "offset_rise_tap7_mv = $&rise_mv"
-    echo "offset_rise_tap7_pct = $&rise_pct"
-    echo "hysteresis_tap7_mv = $&hysteresis_mv"
-    echo "hysteresis_tap7_pct = $&hysteresis_pct"
-    echo "kick_hi_tap7_mv = $&kick_hi_mv"
-    echo "kick_lo_tap7_mv = $&kick_lo_mv"
-  end
+  echo "offset_tap{$tapnum}_mv = $&offset_mv"
+  echo "offset_tap{$tapnum}_pct = $&offset_pct"
+  echo "offset_rise_tap{$tapnum}_mv = $&rise_mv"
+  echo "offset_rise_tap{$tapnum}_pct = $&rise_pct"
+  echo "hysteresis_tap{$tapnum}_mv = $&hysteresis_mv"
+  echo "hysteresis_tap{$tapnum}_pct = $&hysteresis_pct"
+  echo "kick_hi_tap{$tapnum}_mv = $&kick_hi_mv"
+  echo "kick_lo_tap{$tapnum}_mv = $&kick_lo_mv"
   destroy all
 end
 
