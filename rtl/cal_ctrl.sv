@@ -37,6 +37,8 @@ module cal_ctrl (
         S_FAIL
     } state_t;
 
+    // Keep the binary state code, which takes four flip-flops instead of twelve
+    (* fsm_encoding = "none" *)
     state_t      state;
     logic [1:0]  reset_sync;
     logic [1:0]  ack_sync;
@@ -49,7 +51,7 @@ module cal_ctrl (
     logic        leveled;
     logic [4:0]  target;
     logic        entry_write;
-    logic [9:0]  table_mem [32];
+    logic [31:0][9:0] table_mem;
 
     wire reset_n  = reset_sync[1];
     wire ack_seen = ack_sync[1];
@@ -94,16 +96,80 @@ module cal_ctrl (
             decision <= above;
 
     // Store the found state
-    always_ff @(posedge clk)
-        if (entry_write)
-            table_mem[target] <= {code1, code2};
+    // Each entry has its own clock gate, so its flip-flops see one clock edge
+    // a calibration. Their reset is only there because the kit's flip-flops
+    // all have one: no entry is read before it is written.
+    for (genvar k = 0; k < 32; k++) begin : entry
+        logic       entry_clk;
+        logic [9:0] stored;
+
+        cal_clock_gate gate (
+            .clk       (clk),
+            .enable    (entry_write && target == 5'(k)),
+            .gated_clk (entry_clk)
+        );
+
+        always_ff @(posedge entry_clk or negedge reset_n)
+            if (!reset_n)
+                stored <= '0;
+            else
+                stored <= {code1, code2};
+
+        assign table_mem[k] = stored;
+    end
+
+    wire [9:0] selected = table_mem[gain_sel];
+
+    // Step the slot, restarting it when the pilot has settled
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            slot <= 1'b0;
+        else if ((state == S_ON && timer == 8'(PILOT_SETTLE - 1)) || (state == S_UP && ack_seen))
+            slot <= 1'b0;
+        else
+            slot <= !slot;
+
+    // Count the wait, the pilot's settling and the handshake time-outs
+    // The count is used only in these states, so it rests at zero elsewhere
+    // and is ready for each of them.
+    wire counting = state == S_WAIT || state == S_ON || state == S_REQUEST || state == S_UP;
+    wire timer_restart = (state == S_WAIT && timer == 8'(WAIT_CLOCKS - 1)) || (state == S_REQUEST && !ack_seen);
+    logic timer_clk;
+
+    cal_clock_gate timer_gate (
+        .clk       (clk),
+        .enable    (counting || timer != 8'd0),
+        .gated_clk (timer_clk)
+    );
+
+    always_ff @(posedge timer_clk or negedge reset_n)
+        if (!reset_n)
+            timer <= '0;
+        else if (!counting || timer_restart)
+            timer <= '0;
+        else
+            timer <= timer + 8'd1;
+
+    // Clock the search only when a register of it can change
+    // Walks act only at a slot's end, the write strobe falls a clock after it
+    // rises, and the wait ends on its last count. Every other state acts on
+    // each clock.
+    wire walking = state == S_LEVEL || state == S_STRIDE || state == S_CLIMB
+                   || state == S_COARSE || state == S_FINE || state == S_STORE;
+    wire search_step = slot || entry_write
+                       || (state == S_WAIT ? timer == 8'(WAIT_CLOCKS - 1) : !walking);
+    logic search_clk;
+
+    cal_clock_gate search_gate (
+        .clk       (clk),
+        .enable    (search_step),
+        .gated_clk (search_clk)
+    );
 
     // Search sequence
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge search_clk or negedge reset_n) begin
         if (!reset_n) begin
             state       <= S_WAIT;
-            timer       <= '0;
-            slot        <= 1'b0;
             valid       <= 1'b0;
             judged      <= 5'd31;
             raises      <= '0;
@@ -119,28 +185,21 @@ module cal_ctrl (
             cal_fail    <= 1'b0;
         end else begin
             entry_write <= 1'b0;
-            slot        <= !slot;
 
             case (state)
                 // Let the bias settle before the pilot comes on
-                S_WAIT: begin
-                    timer <= timer + 8'd1;
+                S_WAIT:
                     if (timer == 8'(WAIT_CLOCKS - 1)) begin
                         pilot_en <= 1'b1;
-                        timer    <= '0;
                         state    <= S_ON;
                     end
-                end
 
                 // Give the pilot and detector the settling time of a raise
-                S_ON: begin
-                    timer <= timer + 8'd1;
+                S_ON:
                     if (timer == 8'(PILOT_SETTLE - 1)) begin
-                        slot  <= 1'b0;
                         valid <= 1'b0;
                         state <= S_LEVEL;
                     end
-                end
 
                 // Raise the pilot until tap 0 trips at full gain
                 S_LEVEL:
@@ -159,7 +218,6 @@ module cal_ctrl (
                             state <= S_FAIL;
                         end else begin
                             raises <= raises + 3'd1;
-                            timer  <= '0;
                             state  <= S_REQUEST;
                         end
                     end
@@ -246,34 +304,27 @@ module cal_ctrl (
                             code2   <= 5'd31;
                             tap_sel <= {tap_sel[6:0], tap_sel[7]};
                             valid   <= 1'b0;
-                            if (target[2:0] == 3'd7) begin
-                                timer <= '0;
+                            if (target[2:0] == 3'd7)
                                 state <= S_REQUEST;
-                            end else begin
+                            else
                                 state <= S_COARSE;
-                            end
                         end
                     end
 
                 // Wait until the last acknowledge has fallen, then ask for 4 dB more
-                S_REQUEST: begin
-                    timer <= timer + 8'd1;
+                S_REQUEST:
                     if (!ack_seen) begin
                         pilot_up <= 1'b1;
-                        timer    <= '0;
                         state    <= S_UP;
                     end else if (timer == 8'(ACK_TIMEOUT - 1)) begin
                         state <= S_FAIL;
                     end
-                end
 
                 // The pilot has settled once acknowledged, so the next slot starts
                 // at once and the acknowledge falls while the detector settles.
-                S_UP: begin
-                    timer <= timer + 8'd1;
+                S_UP:
                     if (ack_seen) begin
                         pilot_up <= 1'b0;
-                        slot     <= 1'b0;
                         valid    <= 1'b0;
                         if (leveled)
                             state <= S_COARSE;
@@ -282,12 +333,11 @@ module cal_ctrl (
                     end else if (timer == 8'(ACK_TIMEOUT - 1)) begin
                         state <= S_FAIL;
                     end
-                end
 
                 // Show the selected table entry
                 S_DONE: begin
-                    code1 <= table_mem[gain_sel][9:5];
-                    code2 <= table_mem[gain_sel][4:0];
+                    code1 <= selected[9:5];
+                    code2 <= selected[4:0];
                 end
 
                 S_FAIL: begin

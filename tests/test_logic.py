@@ -36,13 +36,22 @@ def test_cosim_images_build():
         assert image.read_text().startswith("#!")
 
 
-def run_bench_on(source, tmp_path):
+def test_reset_bench_passes():
+    result = make("logic-reset")
+    print(result.stdout[-2000:])
+    assert result.returncode == 0, result.stderr
+    lines = (ROOT / "build/logic/cal_ctrl_reset_tb.log").read_text().splitlines()
+    assert re.fullmatch(r"[1-9][0-9]* passed, 0 failed", lines[-1])
+    assert "reset_unknown = 0" in lines
+
+
+def run_bench_on(source, tmp_path, bench="cal_ctrl_tb"):
     design = tmp_path / "cal_ctrl.sv"
     design.write_text(source)
     image = tmp_path / "tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-s", "cal_ctrl_tb", "-o", str(image),
-         str(design), str(ROOT / "tests/logic/cal_ctrl_tb.sv")],
+        ["iverilog", "-g2012", "-s", bench, "-o", str(image),
+         str(design), str(ROOT / "rtl/cal_clock_gate.sv"), str(ROOT / f"tests/logic/{bench}.sv")],
         check=True, timeout=120,
     )
     return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
@@ -81,3 +90,12 @@ def test_bench_catches_mutation(name, edits, failing_case, tmp_path):
     result = run_bench_on(mutated(*edits), tmp_path)
     assert result.returncode != 0
     assert f"check(s) failed in {failing_case}" in result.stdout
+
+
+def test_reset_bench_catches_missing_reset_value(tmp_path):
+    print("code2 left without a reset value", flush=True)
+    result = run_bench_on(mutated(("            code2       <= 5'd31;\n", "")), tmp_path, "cal_ctrl_reset_tb")
+    assert result.returncode != 0
+    counts = re.findall(r"^reset_unknown = ([0-9]+)$", result.stdout, re.M)
+    assert len(counts) == 1 and int(counts[0]) > 0, result.stdout[-2000:]
+    assert re.search(r"^[0-9]+ passed, [1-9][0-9]* failed$", result.stdout, re.M)

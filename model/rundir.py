@@ -1,0 +1,80 @@
+"""Run folder of the model's block runs"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+CELL_FILES = re.compile(r"^\.include\s+(\S+)\.spice\s*$", re.IGNORECASE)
+
+
+class RunError(Exception):
+    pass
+
+
+def analog_top(cells):
+    """vga_top with the listed cells left to the sign-off netlist."""
+    lines = []
+    for line in (ROOT / "spice/vga_top.spice").read_text().splitlines():
+        match = CELL_FILES.match(line.strip())
+        if match and match.group(1) in cells:
+            continue
+        if match:
+            line = f".include {ROOT / 'spice' / (match.group(1) + '.spice')}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def listed_cells(netlist):
+    return {match.group(1) for match in re.finditer(r"^\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
+
+
+def prepare(folder, header, netlist):
+    """Fill a run folder with the corner header, the cells, the analog top and a start-up file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in (header, netlist):
+        if not Path(source).is_file():
+            raise RunError(f"{source} is missing")
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+    cells = listed_cells(Path(netlist).read_text())
+    if "vga_top" in cells:
+        raise RunError("the analog top must not be a listed cell")
+    (folder / "vga_top.spice").write_text(analog_top(cells))
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
+    init.append(f"setcs sourcepath = ( $sourcepath {KIT / 'libs.ref/sg13g2_stdcell/spice'} )")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return folder
+
+
+def from_environment(folder=None):
+    """Prepare the sign-off's run folder from $SIGNOFF_DIR, $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"{', '.join(missing)} not set")
+    return prepare(folder or os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def ngspice(folder, deck):
+    """Run one deck in batch mode and return its log; any error fails the run."""
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    print(f"model: ngspice {deck}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, Path(deck).name], cwd=folder,
+                            capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.returncode != 0:
+        raise RunError(f"ngspice {deck} exited with {result.returncode}: {text[-1500:]}{result.stderr[-500:]}")
+    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
+        if marker in text:
+            raise RunError(f"ngspice {deck} reports '{marker}': see {log}")
+    return text
