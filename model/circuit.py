@@ -47,18 +47,7 @@ def deck(states):
 
 def parse(path, states):
     """Gain in dB at each state, in the order asked for."""
-    path = Path(path)
-    if not path.is_file():
-        raise CircuitError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise CircuitError(f"{path} line {number} can't be read: {error}") from error
+    rows = rundir.read_numbers(path, CircuitError)
     table = np.array(rows)
     if table.shape != (len(states), 5):
         raise CircuitError(f"{path} holds {table.shape}, not {len(states)} states of 5 columns")

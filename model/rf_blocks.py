@@ -225,20 +225,7 @@ def stage_deck(elements):
 
 def read_columns(path, vectors, extra=0):
     """Frequency and complex columns of a wrdata file in the order of vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise BlockError(f"{path} line {number} can't be read: {error}") from error
-    if not rows:
-        raise BlockError(f"{path} holds no data")
+    rows = rundir.read_numbers(path, BlockError)
     table = np.array(rows)
     width = 1 + extra + 2 * len(vectors)
     if table.shape[1] != width:
@@ -395,18 +382,7 @@ def noise_deck(elements):
 
 def parse_noise(path, runs):
     """Noise factor from a noiseless 50 ohm source, [run, frequency]."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise BlockError(f"{path} line {number} can't be read: {error}") from error
+    rows = rundir.read_numbers(path, BlockError)
     table = np.array(rows)
     points = band().size
     if table.ndim != 2 or table.shape != (runs * points, 2):

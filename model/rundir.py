@@ -64,6 +64,27 @@ def from_environment(folder=None):
     return prepare(folder or os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
+def read_numbers(path, error):
+    """Rows of numbers of a data file; a missing file or a word among them raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as problem:
+            raise error(f"{path} line {number} can't be read: {problem}") from problem
+    if not rows:
+        raise error(f"{path} holds no data")
+    if len({len(row) for row in rows}) != 1:
+        raise error(f"{path} has rows of different lengths")
+    return rows
+
+
 def ngspice(folder, deck):
     """Run one deck in batch mode and return its log; any error fails the run."""
     folder = Path(folder)
