@@ -138,7 +138,7 @@ def translated():
     outputs, buffers = flow_bench.liberty_cells(case("flow_cells.lib"))
     ports, instances = flow_bench.parse_netlist(case("flow_netlist.v"))
     pins, feeds = flow_bench.net_pins(ports, instances, outputs, buffers)
-    return flow_bench.translate_vcd(case("flow_rtl.vcd"), flow_bench.ACTIVITY_DUT, pins, feeds, "cal_ctrl")
+    return flow_bench.translate_vcd(case("flow_rtl_vcd.txt"), flow_bench.ACTIVITY_DUT, pins, feeds, "cal_ctrl")
 
 
 def test_activity_known_answer():
@@ -167,7 +167,7 @@ def test_activity_of_unreadable_vcd():
     outputs, buffers = flow_bench.liberty_cells(case("flow_cells.lib"))
     ports, instances = flow_bench.parse_netlist(case("flow_netlist.v"))
     pins, feeds = flow_bench.net_pins(ports, instances, outputs, buffers)
-    text = case("flow_rtl.vcd")
+    text = case("flow_rtl_vcd.txt")
     with pytest.raises(FlowError):
         flow_bench.translate_vcd(text.replace("$enddefinitions $end", ""), flow_bench.ACTIVITY_DUT,
                                  pins, feeds, "cal_ctrl")
