@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test calibrate signoff sim review clean
+.PHONY: all build test calibrate signoff sim model logic datasheet-plots review clean
 
 all: build
 
@@ -29,6 +29,18 @@ sim: build
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# Run the model at one corner, nominal sample (make model CORNER=slow)
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/signoff/model-$(CORNER)
+
+# Run the calibration logic against the model's table at typical, and its reset test
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out build/signoff/logic
+
+# Draw the datasheet's plots from the last whole sign-off run (make signoff)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/omesteer
 
 review: review-ladder review-comparator review-detector review-steps review-phase review-compress review-integration review-integration-detector
 

@@ -186,6 +186,15 @@ The offset rows were read from both trips and in coarse steps
 The calibration bench missed its CPU budget
    See "The calibration bench costs three times its plan" above: pins through resistors with KLU (63.7 to 41.8 CPU minutes for cal_tap), one multi-finger device per side of the detector pair (slower), and the comparison slot started at the acknowledge (0.592 to 0.516 us of pilot). The compression bench was moved from gear to trapezoidal integration at 1 ps steps, which is also cheaper (above). Later attempts: the compression bench runs only the nine input levels that its post reads (233 CPU s at tt against 382, the same figures, and the post refuses a bracket wider than 2 dB at the knee), the supply bench integrates trapezoidally (above), and cal_tap ends when cal_ctrl sets cal_fail instead of running on to its 4 us time-out. A 500 ohm resistor in place of the kit's clock buffer saved 9% of the Newton iterations of the wait but nothing under the pilot, and a whole run at tt took 2553 CPU s against 2497, so it was not kept. ngspice's counters on scratch copies of cal_tap at tt put 85% of the analysis time in device evaluation over 1191 equations. In the first 120 ns the run took 17.8 thousand iterations, 10.4 thousand with the comparator left unclocked and 5.2 thousand with the clock held, the floor of the 50 ps maximum step, so about 42% of the wait is the comparator's clocking. It stays clocked, because its kickback moves the quiet level by 1.8 mV. Under a -36 dBm pilot (8 ns at maximum gain) 22% of the steps were rejected at about three iterations a step, and neither the clock nor the comparator changed the count, so the RF circuit sets the steps there. On the circuit as it now stands (extracted stage 1 with merged fingers, detector driver at half density) cal_tap took 3954 CPU s at slow, which now calibrates instead of ending at cal_fail, and about 70 CPU minutes at tt, where its search covers 0.58 us of pilot against 0.42 us before. Why the tt run grew by more than its pilot time was not analysed. Measured again one bench at a time on an otherwise idle AMD EPYC machine (``/usr/bin/time`` around ``signoff sim signoff/omesteer.toml BENCH`` at one corner, README), cal_tap took 2000 CPU s at tt with the same err_db (-0.0935 dB), and every bench about half its time on the Xeon, so one whole ``signoff run`` adds up to 178 CPU minutes there. cal_tap at 33 minutes a corner still misses the 20 a corner that leaves a slower machine room, and the item stays open. The comparison slot is now two clocks with the walk one slot ahead of its decisions, and entry 0's stage-1 walk strides (README), which took the search under the pilot from 0.58 to 0.44 us at tt. With four cal_tap runs at once on the same machine (README), it took 1066 (tt), 1051 (slow), 1061 (slow_cold) and 937 CPU s (fast), against 2000 s at tt one run at a time before, and stored entry 0 at -0.036, -0.021, -0.080 and -0.028 dB against its tap (``signoff sim signoff/omesteer.toml cal_tap --corner tt,slow,slow_cold,fast -j 4``, stage 1 extracted). The first runs of the new slot also showed what the comparator costs here: with the StrongARM's latch split as well as its pair (18 more devices, evaluated at every time step of the pilot), tt and slow ran past 1110 CPU s.
 
+The model's S-parameter runs grew tenfold with each port
+   The first static deck of the model measured the buffer, the detector input and seven passives as one ten-port S-parameter run, and took 400 CPU s at tt. Bisecting the ports showed ngspice's run growing about tenfold with each port above seven (0.62 s with seven ports, 3.6 s with eight, 35 s with nine). The passives now go into decks of four ports, and all the two-port and one-port runs of the path take about 2 CPU s.
+
+The compression deck stopped at its first time step
+   With the detector's replica lift resistor on the wrong net (the planted fault of the gain-step row at typical), the model's compression deck stopped at 1e-14 s with 'timestep too small' on a code source, and the mismatch sample 1 at tt stopped the same way on two of its four states. An .ic or a .nodeset on the StrongARM's latch, removing the StrongARM, 2 kohm in the code lines and a clock parked high each moved the failure to another state or another node. itl4 of 100 cleared the mismatch sample but not the fault, and the default sparse solver in place of KLU cleared both at the same CPU time and within 0.0002 dB of the runs that had passed (scratch copies of the deck in those run folders). The deck now keeps the sparse solver.
+
+A mismatch sample draws its devices in the order of the deck
+   ngspice draws a sample's mismatch device by device in the order in which they appear, so two decks of the same seed describe the same chip only where their devices stand in the same order. The model's ladder, detector and comparator decks keep the bias, detector, ladder and preamplifier first and in one order, and so share one draw, and the calibration-block code checks that the ladder and detector decks read the same thresholds at tap 0 and tap 7. The two-ports of the signal path and the whole circuit are other draws. At three mismatch samples at tt the model's selected states lay 0.18 to 0.45 dB from the whole circuit of the same seed, against 0.07 dB at the nominal sample, because the two are different chips. The comparison with the transistors and the noise runs are therefore made at the nominal sample only.
+
 Rows not met after three attempts
 ---------------------------------
 
@@ -194,6 +203,9 @@ Tap-0 level over the corners
 
 Checks of the simulation set-up
 -------------------------------
+
+The model against the transistors
+   The two-port cascade (model/path.py) was checked against the states bench's data of all 1024 states at tt (``signoff sim signoff/omesteer.toml states --corner tt``, stage 1 extracted): the cascade read at most 0.075 dB from the whole circuit at 19 GHz (0.054 dB higher on average) and 0.118 dB over the band, with the phase within 0.6 degrees and the worst input reflection within 0.002 dB. On the same data every state lay within 0.005 dB at 19 GHz (0.014 dB over the band) of G(31,31) plus each stage's own change from code 31 with the other stage at 31, so the stages still act independently, but the model does not lean on that: it cascades the two-ports of both stages at every code. Its noise figure is a Friis cascade of three sections, each measured from a noiseless 50 ohm source into a noiseless 50 ohm load, so it is an estimate: at maximum gain and 19 GHz it read 5.22 dB (tt), 6.81 (slow), 4.71 (slow_cold) and 4.05 dB (fast) against 5.01, 6.51, 4.54 and 3.90 dB from ``.noise`` of the whole circuit in the same runs (``signoff sim signoff/omesteer.toml model --corner tt,slow,slow_cold,fast --samples 0``). The model does not take the detector's own settling: the law deck reads each level one slot after it lands, and about 1 to 1.5% of a pilot step is left then, which moves a decision after a one-step change of state by less than 0.02 dB.
 
 Poly resistors are noisy in .noise
    A 10 um by 1 um rppd was compared with an ideal resistor of 2.6 kohm at 1 MHz and 27 C (a scratch deck outside the project). Their output noise densities were 6.60 and 6.55 nV per root hertz, and 4kTR gives 6.56. The noise figure therefore counts the gate-bias and load resistors of the kit.

@@ -82,7 +82,7 @@ Second review
      - Tap thresholds rose with the tap index, lref RL 10^(0.05 k), while the search needs them to fall: with the same pilot, target 1 on tap 1 asks for 0.5 dB more output than target 0 instead of 0.5 dB less. Only targets 0, 8, 16 and 24 came out right. A one-tap calibration passes at every corner and hides it.
      - Blocks gain-step rms
      - The string order is reversed: tap k has threshold lref RL 10^(0.05 (7 - k)), so tap 0 is the highest and tap 7 is the replica output. lref is scaled so that the tap-0 swing dV0 keeps its value.
-     - ``make review-ladder`` (tap ratios in the new order); the full search of the model once it is built
+     - ``make review-ladder`` (tap ratios in the new order); the model's full search at every corner (gain_step_rms)
    * - S2
      - The pilot handshake left open whether pilot_up is a pulse or a level and when pilot_ack falls. A source that holds pilot_ack for 10 clocks after pilot_up falls lets cal_ctrl count its next request as answered, so six counted raises give only 8 to 12 dB and a good part fails.
      - Fails good parts
@@ -91,8 +91,8 @@ Second review
    * - S3
      - cal_ctrl runs in d_cosim during cal_tap, so the supply figure leaves out its roughly 370 flip-flops at 250 MHz (about 2 mW). The current table had no line for it either.
      - Can hide a supply-power miss
-     - The logic gets a line in the current budget, and its routed power at 250 MHz from the OpenROAD power report joins the supply figure once the flow exists.
-     - Open until the flow of cal_ctrl is built (listed in signoff/pending)
+     - The logic gets a line in the current budget, and its routed power at 250 MHz over one calibration joins the supply figure. A goal of the sign-off configuration, supply_whole_mw, holds cal_tap's analog supply figure at typical plus the flow's routed power at 32 mW or less.
+     - flow bench (``power_mw``) and the goal supply_whole_mw
 
 Review of the first landing
 ---------------------------
@@ -148,11 +148,16 @@ The first whole circuit was read as netlists and run again: the clean-clone sign
      - Minor
      - vbdet now biases the detector and replica gates, each through its own filter, from a wide pMOS diode at 42 uA.
      - netlist reading
+   * - C9
+     - A trial of the kit's stock OpenROAD flow on cal_ctrl at 250 MHz reported 8.8 mW at the flow's default activity, most of it in 375 flip-flops clocked on every cycle (about 58 fJ a flip-flop a clock) and the clock tree, while the table is written once an entry. With the analog rail the IP would draw 35.4 mW against 32.
+     - Breaks supply power once the logic is counted
+     - Each of the 32 table entries has its own clock gate (the kit's sg13g2_lgcp_1), the timer is clocked only while it counts, the search registers only at a slot's end and in the states that act every clock, and the state register keeps a binary code. The routed power is taken over one whole calibration, from a VCD of an Icarus run mapped onto the routed netlist's pins, and falls from 8.35 to 1.71 mW in the same script.
+     - flow bench (``power_mw``) and the goal supply_whole_mw
 
 Review of the third landing
 ---------------------------
 
-The third landing (extracted stage 1, detector driver at half density, a four-clock comparison slot) was read again against its clean-clone sign-off run, the calibration bench's counters, the benches' stimuli and the states data of that run. Each case below was measured unless it says otherwise. D2, D3 and D4 are left for a later change, the redraw of stage 1 and the logic flow, and nothing was done on them here.
+The third landing (extracted stage 1, detector driver at half density, a four-clock comparison slot) was read again against its clean-clone sign-off run, the calibration bench's counters, the benches' stimuli and the states data of that run. Each case below was measured unless it says otherwise. D2 and D3 are left for a later change, the redraw of stage 1, and D4 is closed in part by the logic flow.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +186,8 @@ The third landing (extracted stage 1, detector driver at half density, a four-cl
    * - D4
      - supply_power counts the analog rail alone, and the logic's clock-synchronous current never reaches the comparator.
      - Binding row passes on part of the circuit
-     - Left for a later change, with the logic flow. The README says that the row counts the analog rail alone.
-     - none yet
+     - The goal supply_whole_mw adds the routed logic's power over one calibration to cal_tap's analog figure and holds the sum at 32 mW. The comparator on a shared rail with the logic's current is left for a later change.
+     - the goal supply_whole_mw; the shared-rail comparator bench is not built yet
    * - D5
      - cal_ctrl read above at the slot's end on the same rising edge on which the comparator starts its next evaluation, so a late decision could reach the state register inside the clock tree's insertion delay.
      - Corrupts table entries
@@ -203,3 +208,28 @@ The third landing (extracted stage 1, detector driver at half density, a four-cl
      - CI far past its aim, the main job takes an hour
      - The detector settles within 0.49% of dV0 in 8 ns at every corner (2 pF on each gate-bias node, 5 kohm gate resistors, 40 fF comparator filters behind the preamplifier). cal_ctrl compares every two clocks: codes and tap change at a slot's first edge, the decision taken at that edge judges the state of the slot before, and each walk steps on before the decision arrives. Entry 0's stage-1 walk strides four codes down and single steps back up. cal_tap now takes 1066 (tt), 1051 (slow), 1061 (slow_cold) and 937 CPU s (fast) with four runs at once, and one whole ``signoff run`` adds up to 129 CPU minutes (README).
      - cal_tap CPU time in the README
+
+Findings of the model and the logic flow
+----------------------------------------
+
+These cases came up while the model and the OpenROAD flow of cal_ctrl were built. They were not found by a separate review. Each was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - E1
+     - The routed cal_ctrl drives its code and tap outputs 2.32 ns after the clock edge at its root at the kit's slow library (the flow's timing report), while the detector bench lets each pilot step land 0.1 ns after the comparator's edge. A scratch copy of the detector bench with every step 2.3 ns after the edge read a settling error of 1.28% (tt) and 1.15% of dV0 (slow) against the row's 1% (``signoff sim signoff/omesteer.toml detector --corner tt,slow`` on the copy). A decision on the state after one stage-1 step of at most 1.3 dB then errs by about 0.02 dB, and one after a fine step by less than 0.003 dB.
+     - Eats settling margin
+     - Open. Either the comparator takes its clock from the logic's clock tree, so that only the registers' clock-to-output and the output path stand between its edge and the codes, or the detector settles within 1% in 5.7 ns. The detector bench must then step at the arrival that the flow reports.
+     - detector bench with the arrival that the flow reports, not built yet (listed in signoff/pending)
+   * - E2
+     - A mismatch sample draws its devices in the order in which the deck holds them, so the model's block runs and a whole-circuit deck of the same seed are two different chips. At three samples at tt the model's selected states lay 0.18 to 0.45 dB from the whole circuit of the same seed, against 0.07 dB at the nominal sample.
+     - Would read model agreement on two chips
+     - The model's ladder, detector and comparator decks hold their devices in one order and share one draw, checked at tap 0 and tap 7. The comparison with the transistors runs at the nominal sample of each corner, as the row model_agreement asks.
+     - model bench at every corner (agree_db)

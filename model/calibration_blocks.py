@@ -15,13 +15,13 @@ from model import rundir  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 IND_Q10 = rundir.ROOT / "spice" / "ind_q10.spice"
-RUN_FILES = ("header.spice", "cells.spice", "vga_top.spice", ".spiceinit")
+RUN_FILES = ("header.spice", "cells.spice", "vga_top.spice", "vga_top_rf.spice", ".spiceinit")
 FIGURE = re.compile(r"^figure\s+(\w+)\s*=\s*(.*?)\s*$")
 TOKEN = re.compile(r"@[A-Z0-9_]+@")
 
 TAPS = 8
 OFFSET_TAPS = (0, 7)
-LAW_LEVELS = 4
+LAW_LEVELS = 3
 BRACKET_DB = 1.0  # law must reach this far below the lowest tap and above the highest
 THRESHOLD_AGREEMENT_V = 1e-5
 DEFAULT_POINTS = ((-44.0, 31, 31), (-40.0, 16, 31), (-36.0, 8, 31), (-32.0, 4, 20))

@@ -32,9 +32,9 @@ class ModelError(Exception):
 
 # Detector law
 class Law:
-    """Detector rise against output power, interpolated in log(rise) over the measured levels.
+    """Detector rise against output power: a parabola in log(rise) through the measured levels.
 
-    Outside the measured span the rise follows a square law from the nearest level.
+    Outside the measured span the rise follows a square law from the span's ends.
     """
 
     def __init__(self, power_dbm, rise_v):
@@ -46,15 +46,18 @@ class Law:
             raise ModelError("the detector law's levels must rise")
         if np.any(rise <= 0) or np.any(np.diff(rise) <= 0):
             raise ModelError("the detector rise must be positive and grow with the level")
-        self.power = power
-        self.log_rise = np.log10(rise)
+        self.low, self.high = power[0], power[-1]
+        self.fit = np.polynomial.Polynomial.fit(power, np.log10(rise), 2)
+        span = np.linspace(self.low, self.high, 101)
+        if np.any(self.fit.deriv()(span) <= 0):
+            raise ModelError("the detector law's fit does not rise over the measured span")
 
     def __call__(self, power_dbm):
         power = np.asarray(power_dbm, dtype=float)
-        inside = np.interp(power, self.power, self.log_rise)
-        below = self.log_rise[0] + 0.1 * (power - self.power[0])
-        above = self.log_rise[-1] + 0.1 * (power - self.power[-1])
-        log_rise = np.where(power < self.power[0], below, np.where(power > self.power[-1], above, inside))
+        inside = self.fit(np.clip(power, self.low, self.high))
+        below = self.fit(self.low) + 0.1 * (power - self.low)
+        above = self.fit(self.high) + 0.1 * (power - self.high)
+        log_rise = np.where(power < self.low, below, np.where(power > self.high, above, inside))
         return 10 ** log_rise
 
 
@@ -132,6 +135,8 @@ def compression_by_level(points_db, first_level):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", help="also write the logic bench's table of the nominal placement here")
+    parser.add_argument("--table-only", action="store_true",
+                        help="stop once the table is written, without the sweep, the transistors or the noise")
     arguments = parser.parse_args()
     start = cpu_seconds()
 
@@ -151,7 +156,10 @@ def main():
         band_gain = path.gain_db(states)
         gain = band_gain[:, :, pilot]
         print(f"model: G(31,31) {gain[31, 31]:.3f} dB, range {gain.max() - gain.min():.3f} dB at 19 GHz", flush=True)
-        noise = None if sample else path.noise_figure_db(blocks, rf_blocks.measure_noise(folder))
+        if arguments.table_only and not arguments.table:
+            raise ModelError("--table-only needs --table")
+        skip_noise = sample or arguments.table_only
+        noise = None if skip_noise else path.noise_figure_db(blocks, rf_blocks.measure_noise(folder))
 
         # Calibration path from its block runs
         calibration = calibration_blocks.measure(folder)
@@ -171,15 +179,20 @@ def main():
         for (power, code1, code2), value in zip(points, compression[level:level + WINDOWS]):
             print(f"model: compression {value:.4f} dB at {power:.0f} dBm, state ({code1}, {code2})")
 
-        # Full search at every placement
-        value, at, placement, found, results = sweep(gain, band_gain, frequency, compression, law, taps,
-                                                     det_settle, tap_settle)
+        # Nominal pilot, and the logic bench's table
         nominal = search.calibrate(table(gain, 0.0, compression, law, taps, det_settle, tap_settle))
         if nominal.failure:
             raise ModelError(f"the calibration fails at the nominal pilot: {nominal.failure}")
         if arguments.table:
             table_file.write(arguments.table, table(gain, 0.0, compression, law, taps, det_settle, tap_settle),
                              f"corner {corner}, sample {sample or 'none'}")
+            print(f"model: table written to {arguments.table}")
+        if arguments.table_only:
+            return 0
+
+        # Full search at every placement
+        value, at, placement, found, results = sweep(gain, band_gain, frequency, compression, law, taps,
+                                                     det_settle, tap_settle)
 
         # Transistors at the states of the nominal search
         # A mismatch sample of the whole circuit draws its devices in another order than the

@@ -30,6 +30,15 @@ def analog_top(cells):
     return "\n".join(lines) + "\n"
 
 
+def without_latch(top):
+    """The analog top without its StrongARM, for runs that look only at rf_out."""
+    lines = [line for line in top.splitlines()
+             if not (line.lower().startswith("x") and line.split("$")[0].split()[-1:] == ["strongarm"])]
+    if len(lines) != len(top.splitlines()) - 1:
+        raise RunError("the analog top has no single StrongARM instance to leave out")
+    return "\n".join(lines) + "\n"
+
+
 def listed_cells(netlist):
     return {match.group(1) for match in re.finditer(r"^\.subckt\s+(\S+)", netlist, re.IGNORECASE | re.MULTILINE)}
 
@@ -47,7 +56,9 @@ def prepare(folder, header, netlist):
     cells = listed_cells(Path(netlist).read_text())
     if "vga_top" in cells:
         raise RunError("the analog top must not be a listed cell")
-    (folder / "vga_top.spice").write_text(analog_top(cells))
+    top = analog_top(cells)
+    (folder / "vga_top.spice").write_text(top)
+    (folder / "vga_top_rf.spice").write_text(without_latch(top))
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]
     init.append(f"setcs sourcepath = ( $sourcepath {KIT / 'libs.ref/sg13g2_stdcell/spice'} )")

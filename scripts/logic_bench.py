@@ -117,7 +117,7 @@ def model_table(folder):
     """The model's table at this corner, from a model run in this folder."""
     path = Path(folder) / "model.table"
     print("logic: running the model for its table", flush=True)
-    result = subprocess.run([sys.executable, str(ROOT / "model/omesteer_model.py"), "--table", str(path)],
+    result = subprocess.run([sys.executable, str(ROOT / "model/omesteer_model.py"), "--table", str(path), "--table-only"],
                             capture_output=True, text=True, timeout=3600)
     Path(folder, "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
