@@ -21,7 +21,7 @@ TOKEN = re.compile(r"@[A-Z0-9_]+@")
 
 TAPS = 8
 OFFSET_TAPS = (0, 7)
-LAW_LEVELS = 3
+LAW_LEVELS = 4
 BRACKET_DB = 1.0  # law must reach this far below the lowest tap and above the highest
 THRESHOLD_AGREEMENT_V = 1e-5
 DEFAULT_POINTS = ((-44.0, 31, 31), (-40.0, 16, 31), (-36.0, 8, 31), (-32.0, 4, 20))

@@ -32,9 +32,9 @@ class ModelError(Exception):
 
 # Detector law
 class Law:
-    """Detector rise against output power: a parabola in log(rise) through the measured levels.
+    """Detector rise against output power, interpolated in log(rise) over the measured levels.
 
-    Outside the measured span the rise follows a square law from the span's ends.
+    Outside the measured span the rise follows a square law from the nearest level.
     """
 
     def __init__(self, power_dbm, rise_v):
@@ -46,18 +46,15 @@ class Law:
             raise ModelError("the detector law's levels must rise")
         if np.any(rise <= 0) or np.any(np.diff(rise) <= 0):
             raise ModelError("the detector rise must be positive and grow with the level")
-        self.low, self.high = power[0], power[-1]
-        self.fit = np.polynomial.Polynomial.fit(power, np.log10(rise), 2)
-        span = np.linspace(self.low, self.high, 101)
-        if np.any(self.fit.deriv()(span) <= 0):
-            raise ModelError("the detector law's fit does not rise over the measured span")
+        self.power = power
+        self.log_rise = np.log10(rise)
 
     def __call__(self, power_dbm):
         power = np.asarray(power_dbm, dtype=float)
-        inside = self.fit(np.clip(power, self.low, self.high))
-        below = self.fit(self.low) + 0.1 * (power - self.low)
-        above = self.fit(self.high) + 0.1 * (power - self.high)
-        log_rise = np.where(power < self.low, below, np.where(power > self.high, above, inside))
+        inside = np.interp(power, self.power, self.log_rise)
+        below = self.log_rise[0] + 0.1 * (power - self.power[0])
+        above = self.log_rise[-1] + 0.1 * (power - self.power[-1])
+        log_rise = np.where(power < self.power[0], below, np.where(power > self.power[-1], above, inside))
         return 10 ** log_rise
 
 

@@ -71,28 +71,28 @@ def test_meas_lines_are_not_figures():
 def test_detector_reads_law_in_rising_power():
     law_dbm, law_v, own = blocks.parse_detector(case("detector"))
     print("law:", list(zip(law_dbm, law_v)))
-    assert law_dbm == pytest.approx([-32.0635, -28.6807, -25.2942])
-    assert law_v == pytest.approx([0.0603817, 0.127761, 0.261513])
+    assert law_dbm == pytest.approx([-32.0635, -29.8073, -27.5513, -25.2942])
+    assert law_v == pytest.approx([0.0603817, 0.100119, 0.163278, 0.262233])
     assert own == [pytest.approx(0.183543, abs=1e-12), pytest.approx(0.0841005, abs=1e-12)]
 
 
 def test_detector_law_is_sorted_from_either_order():
     lines = case("detector").splitlines()
-    blocks_by_level = {k: [line for line in lines if line.startswith(f"figure level{k}_")] for k in range(3)}
+    blocks_by_level = {k: [line for line in lines if line.startswith(f"figure level{k}_")] for k in range(4)}
     rest = [line for line in lines if not line.startswith("figure level")]
-    reversed_text = "\n".join(rest + sum((blocks_by_level[k] for k in (2, 1, 0)), []))
+    reversed_text = "\n".join(rest + sum((blocks_by_level[k] for k in (3, 2, 1, 0)), []))
     assert blocks.parse_detector(reversed_text) == blocks.parse_detector(case("detector"))
 
 
 def test_detector_law_that_falls_fails():
-    text = case("detector").replace("figure level1_dv_v = 0.127761", "figure level1_dv_v = 0.0503")
+    text = case("detector").replace("figure level2_dv_v = 0.163278", "figure level2_dv_v = 0.0903")
     with pytest.raises(blocks.CalibrationError, match="does not rise"):
         blocks.parse_detector(text)
 
 
 def test_detector_missing_level_fails():
-    text = "\n".join(line for line in case("detector").splitlines() if "level2_dbm" not in line)
-    with pytest.raises(blocks.CalibrationError, match="level2_dbm is missing"):
+    text = "\n".join(line for line in case("detector").splitlines() if "level3_dbm" not in line)
+    with pytest.raises(blocks.CalibrationError, match="level3_dbm is missing"):
         blocks.parse_detector(text)
 
 
@@ -111,8 +111,8 @@ def test_bracket_of_the_tt_law():
     law_dbm, law_v, _ = blocks.parse_detector(case("detector"))
     lowest, highest = blocks.check_bracket(law_dbm, law_v, TT_THRESHOLDS)
     print(f"taps at {lowest:.3f} and {highest:.3f} dBm")
-    assert lowest == pytest.approx(-30.57, abs=0.02)
-    assert highest == pytest.approx(-26.97, abs=0.02)
+    assert lowest == pytest.approx(-30.58, abs=0.02)
+    assert highest == pytest.approx(-27.00, abs=0.02)
     assert blocks.check_bracket(law_dbm, law_v, TT_THRESHOLDS[::-1]) == (lowest, highest)
 
 

@@ -55,26 +55,13 @@ def test_impedance_of_a_reflection():
 
 
 # Detector law and thresholds
-def test_law_fits_a_square_law_and_extends_it():
+def test_law_interpolates_and_extends_as_a_square_law():
     power = np.array([-30.0, -27.0, -24.0])
     law = omesteer_model.Law(power, 0.1 * 10 ** ((power + 24) / 10))
     assert law(-24.0) == pytest.approx(0.1)
     assert law(-25.5) == pytest.approx(0.1 * 10 ** (-0.15))
     assert law(-14.0) == pytest.approx(1.0)
     assert law(-40.0) == pytest.approx(0.1 * 10 ** (-1.6))
-
-
-def test_law_follows_a_curved_law_between_its_levels():
-    # log10(rise) = 0.1 p - 0.002 (p + 27)^2, a law that flattens at high power
-    def curve(p):
-        return 10 ** (0.1 * p - 0.002 * (p + 27) ** 2)
-
-    power = np.array([-31.0, -27.5, -24.0])
-    law = omesteer_model.Law(power, curve(power))
-    for point in (-30.0, -28.0, -26.0, -24.5):
-        assert law(point) == pytest.approx(curve(point), rel=1e-9)
-    straight = np.interp(-29.25, power, np.log10(curve(power)))
-    assert abs(10 ** straight / curve(-29.25) - 1) > 1e-3
 
 
 def test_law_refuses_a_falling_or_short_curve():

@@ -13,8 +13,8 @@ xbias vb1 vb2 vcas vbsf vbdrv vbdet vdd 0 bias_cgm
 
 * Pilot at 19 GHz behind 50 ohm into a 50 ohm load. amp is the amplitude that rf_out
 * would have without the detector, and the first level is -31 dBm of it. The control
-* section sets the other two once the first has been read.
-vamp amp 0 dc 0 pwl(0 0 0.1n 0 0.12n 0.00891251 24.1n 0.00891251)
+* section sets the other three once the first has been read.
+vamp amp 0 dc 0 pwl(0 0 0.1n 0 0.12n 0.00891251 32.1n 0.00891251)
 bpilot src 0 v = 2*v(amp)*sin(2*3.14159265*19e9*time)
 rsrc src rf_out 50
 rload rf_out 0 50
@@ -69,7 +69,7 @@ destroy all
 
 * Read the first level one clock after it lands (about 92% of its one-slot reading at tt).
 stop when time gt 3.98n
-tran 1p 24n 0 1p
+tran 1p 32n 0 1p
 let gap = v(det) - v(tap)
 meas tran probe_gap find gap at=3.98n
 let first_dbm = -31
@@ -90,32 +90,39 @@ end
 let span_low = first_dbm + 10*log10(thr_low/rise) - 1.5
 let span_high = first_dbm + 10*log10(thr_high/rise) + 1.9
 
-* Place two more levels so that the three cover the span, the first level counting as
-* an end when it lies within 0.3 dB of one. The model fits a parabola through them.
-let levels = vector(3)
+* Place three more levels so that the four cover the span with even gaps, the first
+* level counting as an end when it lies within 0.3 dB of one.
+let levels = vector(4)
 let levels[0] = first_dbm
 if first_dbm le span_low + 0.3
-  let levels[1] = (first_dbm + span_high)/2
-  let levels[2] = span_high
+  let levels[1] = first_dbm + (span_high - first_dbm)/3
+  let levels[2] = first_dbm + 2*(span_high - first_dbm)/3
+  let levels[3] = span_high
 else
   if first_dbm ge span_high - 0.3
     let levels[1] = span_low
-    let levels[2] = (span_low + first_dbm)/2
+    let levels[2] = span_low + (first_dbm - span_low)/3
+    let levels[3] = span_low + 2*(first_dbm - span_low)/3
   else
     let levels[1] = span_low
-    let levels[2] = span_high
+    if first_dbm - span_low gt span_high - first_dbm
+      let levels[2] = (span_low + first_dbm)/2
+    else
+      let levels[2] = (first_dbm + span_high)/2
+    end
+    let levels[3] = span_high
   end
 end
 
 * Hold each level one slot from 0.1 ns after a would-be clock edge.
 let amps = 10^((levels - 10)/20)
-let points = vector(16)
+let points = vector(20)
 let points[0] = 0
 let points[1] = 0
 let points[2] = 0.1n
 let points[3] = 0
 let k = 0
-while k lt 3
+while k lt 4
   let points[4 + 4*k] = 0.12n + 8n*k
   let points[5 + 4*k] = amps[k]
   let points[6 + 4*k] = 8.1n + 8n*k
@@ -133,7 +140,7 @@ let gap = v(det) - v(tap)
 let in_phase = v(rf_out)*sin(2*3.14159265*19e9*time)
 let quadrature = v(rf_out)*cos(2*3.14159265*19e9*time)
 let k = 0
-while k lt 3
+while k lt 4
   let read_at = 7.98n + 8n*k
   let window_from = read_at - 10/19e9
   meas tran read_gap find gap at=$&read_at
