@@ -195,6 +195,12 @@ The compression deck stopped at its first time step
 A mismatch sample draws its devices in the order of the deck
    ngspice draws a sample's mismatch device by device in the order in which they appear, so two decks of the same seed describe the same chip only where their devices stand in the same order. The model's ladder, detector and comparator decks keep the bias, detector, ladder and preamplifier first and in one order, and so share one draw, and the calibration-block code checks that the ladder and detector decks read the same thresholds at tap 0 and tap 7. The two-ports of the signal path and the whole circuit are other draws. At three mismatch samples at tt the model's selected states lay 0.18 to 0.45 dB from the whole circuit of the same seed, against 0.07 dB at the nominal sample, because the two are different chips. The comparison with the transistors and the noise runs are therefore made at the nominal sample only.
 
+A three-level detector law read the tap span wide at fast
+   To save CPU time the model's law deck was cut from four levels to three, with a parabola in log(rise) through them in place of straight lines between four. In the clean-clone run of that change the tap-0 to tap-7 span in output power, read from the law and the ladder's thresholds, was 3.744 dB at fast against 3.703 dB with four levels and 3.685 dB from the detector bench's ramp crossings (3.599, 3.591 and 3.584 dB at tt), and the worst of the ten fast samples of the gain-step row rose from 0.371 to 0.395 dB against 0.4. The parabola does not follow the law's bend at fast, so the deck keeps four levels, which cost about 4 CPU s a run more.
+
+The sign-off misses its CPU budget with the model
+   The model adds 44 runs to one ``signoff run`` (ten mismatch samples and the nominal sample at four corners), each about 80 CPU s: its detector-law deck takes about 33 s (four levels, each held one 8 ns slot at 1 ps steps), the compression deck 18 s, the comparator's offsets 10 s, the ladder 2.5 s and the two-ports of the path 2 s. The first clean-clone run of the model took 215 CPU minutes for the whole ``.ci/run``. Attempts: the planted faults of the settling and band-step rows now rerun one bench at typical instead of four corners, through own rows at typical (about 15 CPU minutes); the model compares with the transistors and runs its noise decks at the nominal sample only (about 7 s a sample); the compression deck leaves out the parked StrongARM (22.0 against 18.0 CPU s in a run one after the other); the logic bench's model stops once its table is written; and a three-level law, which saved about 4 s a run, was not kept (above). Measured two runs at a time the benches now add up to about 235 CPU minutes (README). The detector bench and cal_tap took about 30% more CPU time than in the previous change's records on the same machine, so part of the miss is the machine's speed. Looser integration is not used to close it.
+
 Rows not met after three attempts
 ---------------------------------
 

@@ -224,7 +224,7 @@ These cases came up while the model and the OpenROAD flow of cal_ctrl were built
      - Fix
      - Covering run
    * - E1
-     - The routed cal_ctrl drives its code and tap outputs 2.32 ns after the clock edge at its root at the kit's slow library (the flow's timing report), while the detector bench lets each pilot step land 0.1 ns after the comparator's edge. A scratch copy of the detector bench with every step 2.3 ns after the edge read a settling error of 1.28% (tt) and 1.15% of dV0 (slow) against the row's 1% (``signoff sim signoff/omesteer.toml detector --corner tt,slow`` on the copy). A decision on the state after one stage-1 step of at most 1.3 dB then errs by about 0.02 dB, and one after a fine step by less than 0.003 dB.
+     - The routed cal_ctrl drives its code and tap outputs 2.32 ns after the clock edge at its root at the kit's slow library (the flow's timing report), while the detector bench lets each pilot step land 0.1 ns after the comparator's edge. A scratch copy of the detector bench with every step 2.3 ns after the edge read a settling error of 1.28% (tt) and 1.15% of dV0 (slow) against the row's 1% (``signoff sim signoff/omesteer.toml detector --corner tt,slow`` on the copy). By calculation from those figures, a decision on the state after one stage-1 step of at most 1.3 dB then errs by about 0.02 dB, and one after a fine step by less than 0.003 dB.
      - Eats settling margin
      - Open. Either the comparator takes its clock from the logic's clock tree, so that only the registers' clock-to-output and the output path stand between its edge and the codes, or the detector settles within 1% in 5.7 ns. The detector bench must then step at the arrival that the flow reports.
      - detector bench with the arrival that the flow reports, not built yet (listed in signoff/pending)
