@@ -14,22 +14,29 @@ class CircuitError(Exception):
     pass
 
 
-def deck(states):
-    """S-parameters of the analog top at 19 GHz in each of the given states."""
-    lines = ["* omesteer model: whole circuit at the selected states",
-             ".include header.spice", ".include cells.spice", ".include vga_top.spice", "",
-             "vdd vdd 0 {vdd}",
-             "vin rf_in 0 dc 0 ac 1 portnum 1 z0 50",
-             "vout rf_out 0 dc 0 ac 0 portnum 2 z0 50"]
-    lines += [f"vc1_{bit} code1_{bit} 0 dc 0" for bit in range(5)]
-    lines += [f"vc2_{bit} code2_{bit} 0 dc 0" for bit in range(5)]
+def top_lines(title, codes_high):
+    """Start of a deck: corner, cells and the analog top with its supply, codes and tap 0.
+
+    The code sources sit at vdd where codes_high is set, else at 0 for the deck to alter.
+    """
+    code = "{vdd}" if codes_high else "dc 0"
+    lines = [title, ".include header.spice", ".include cells.spice", ".include vga_top.spice", "",
+             "vdd vdd 0 {vdd}"]
+    lines += [f"vc{stage}_{bit} code{stage}_{bit} 0 {code}" for stage in (1, 2) for bit in range(5)]
     lines += ["vtap0 tap_sel0 0 {vdd}"] + [f"vtap{tap} tap_sel{tap} 0 0" for tap in range(1, 8)]
     lines += ["vclk clk 0 0",
               "* ladder reference with 10 Mohm of its own, as in the states bench",
               "ilref 0 lref dc 18u", "rlref lref 0 10meg",
               "xdut rf_in rf_out " + " ".join(f"code1_{bit}" for bit in range(5)) + " "
               + " ".join(f"code2_{bit}" for bit in range(5)) + " "
-              + " ".join(f"tap_sel{tap}" for tap in range(8)) + " clk lref above vdd 0 vga_top", ""]
+              + " ".join(f"tap_sel{tap}" for tap in range(8)) + " clk lref above vdd 0 vga_top"]
+    return lines
+
+
+def deck(states):
+    """S-parameters of the analog top at 19 GHz in each of the given states."""
+    lines = top_lines("* omesteer model: whole circuit at the selected states", False)
+    lines += ["vin rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vout rf_out 0 dc 0 ac 0 portnum 2 z0 50", ""]
     lines += [".control", "set wr_singlescale", "set appendwrite", "shell rm -f circuit.txt",
               "op", "let vhigh = v(vdd)", "set vh = \"$&vhigh\""]
     for code1, code2 in states:
@@ -73,17 +80,8 @@ def gains(folder, states):
 
 def noise_deck():
     """Noise figure of the analog top at maximum gain and 19 GHz, as the noise bench reads it."""
-    lines = ["* omesteer model: whole circuit noise at maximum gain",
-             ".include header.spice", ".include cells.spice", ".include vga_top.spice", "",
-             "vdd vdd 0 {vdd}", "vin source 0 dc 0 ac 1", "rsource source rf_in 50 noisy=0",
-             "rload rf_out 0 50"]
-    lines += [f"vc1_{bit} code1_{bit} 0 {{vdd}}" for bit in range(5)]
-    lines += [f"vc2_{bit} code2_{bit} 0 {{vdd}}" for bit in range(5)]
-    lines += ["vtap0 tap_sel0 0 {vdd}"] + [f"vtap{tap} tap_sel{tap} 0 0" for tap in range(1, 8)]
-    lines += ["vclk clk 0 0", "ilref 0 lref dc 18u", "rlref lref 0 10meg",
-              "xdut rf_in rf_out " + " ".join(f"code1_{bit}" for bit in range(5)) + " "
-              + " ".join(f"code2_{bit}" for bit in range(5)) + " "
-              + " ".join(f"tap_sel{tap}" for tap in range(8)) + " clk lref above vdd 0 vga_top", "",
+    lines = top_lines("* omesteer model: whole circuit noise at maximum gain", True)
+    lines += ["vin source 0 dc 0 ac 1", "rsource source rf_in 50 noisy=0", "rload rf_out 0 50", "",
               ".options sparse", ".control", f"noise v(rf_out) vin lin 1 {PILOT:g} {PILOT:g}",
               "setplot noise1", "let added = inoise_spectrum^2",
               "let nf = 10*log10(1 + added/(4*1.380649e-23*290*50))", "print nf", ".endc", ".end"]

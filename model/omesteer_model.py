@@ -162,7 +162,9 @@ def main():
         calibration = calibration_blocks.measure(folder)
         law = Law(calibration["law_dbm"], calibration["law_v"])
         taps = thresholds(calibration["thresholds_v"], calibration["offsets_v"])
-        det_settle = calibration.get("det_settle", 0.0)
+        # The law deck reads each level one slot after it lands, so the detector's own
+        # settling is not measured and the search takes none.
+        det_settle = 0.0
         tap_settle = max(calibration["tap_settle"])
 
         # Compression at the windows of the nominal placement
@@ -177,12 +179,12 @@ def main():
             print(f"model: compression {value:.4f} dB at {power:.0f} dBm, state ({code1}, {code2})")
 
         # Nominal pilot, and the logic bench's table
-        nominal = search.calibrate(table(gain, 0.0, compression, law, taps, det_settle, tap_settle))
+        nominal_table = table(gain, 0.0, compression, law, taps, det_settle, tap_settle)
+        nominal = search.calibrate(nominal_table)
         if nominal.failure:
             raise ModelError(f"the calibration fails at the nominal pilot: {nominal.failure}")
         if arguments.table:
-            table_file.write(arguments.table, table(gain, 0.0, compression, law, taps, det_settle, tap_settle),
-                             f"corner {corner}, sample {sample or 'none'}")
+            table_file.write(arguments.table, nominal_table, f"corner {corner}, sample {sample or 'none'}")
             print(f"model: table written to {arguments.table}")
         if arguments.table_only:
             return 0
@@ -208,7 +210,7 @@ def main():
         return 1
 
     report(nominal, modelled, measured, results, placement, at, frequency, band_gain)
-    write_curves(folder, states, frequency, nominal, found)
+    write_curves(folder, states, band_gain, frequency, nominal, found)
     if noise is not None:
         selected_noise = np.array([noise[state] for state in nominal.entries])
         print(f"nf_max_gain_db = {noise[31, 31, pilot]:.3f}")
@@ -223,9 +225,8 @@ def main():
     return 0
 
 
-def write_curves(folder, states, frequency, nominal, worst_found):
+def write_curves(folder, states, gain, frequency, nominal, worst_found):
     """Curves of the selected states over the band, for the datasheet's plots."""
-    gain = path.gain_db(states)
     phase = path.phase_deg(states)
     reflection = 20 * np.log10(np.abs(states[..., 0, 0]))
     lines = ["# omesteer model: the 32 states of the nominal search over the band",

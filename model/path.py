@@ -7,23 +7,8 @@ from model import twoport
 
 def states(blocks):
     """S-parameters of all 1024 states, [code1, code2, frequency, 2, 2]."""
-    ports = blocks["ports"]
-    z = {name: twoport.impedance(value) for name, value in ports.items()}
-
-    # input match, stage 1 and the stage-1 tank
-    source = twoport.cascade(twoport.series(z["xcin"]), twoport.series(z["xlg"]))
-    stage1 = twoport.s_to_abcd(blocks["stage1"])
-    tank1 = twoport.shunt(1 / z["xld1"])
-    left = twoport.cascade(source, stage1, tank1)
-
-    # stage 2, its tank and wire, the buffer and the output node
-    stage2 = twoport.s_to_abcd(blocks["stage2"])
-    tank2 = twoport.shunt(1 / z["xld2"] + 1 / z["xrd2"] + 1 / z["cw_drain2"])
-    buffer = twoport.s_to_abcd(blocks["buffer"])
-    output = twoport.shunt(1 / z["cw_out"] + 1 / z["detector"])
-    right = twoport.cascade(stage2, tank2, buffer, output)
-
-    total = left[:, np.newaxis] @ right[np.newaxis, :]
+    first, middle, last = sections(blocks)
+    total = first[:, np.newaxis] @ (middle @ last)[np.newaxis, :]
     return twoport.abcd_to_s(total)
 
 
@@ -42,7 +27,9 @@ def available_gain(abcd):
 
 
 def sections(blocks):
-    """The three sections of the noise cascade, as ABCD matrices."""
+    """The path in three sections, as ABCD matrices: the input match, stage 1 and its tank
+    [code1, frequency]; stage 2 with its tank and wire [code2, frequency]; the buffer with
+    the loads of the output node [frequency]."""
     z = {name: twoport.impedance(value) for name, value in blocks["ports"].items()}
     first = twoport.cascade(twoport.series(z["xcin"]), twoport.series(z["xlg"]),
                             twoport.s_to_abcd(blocks["stage1"]), twoport.shunt(1 / z["xld1"]))

@@ -27,10 +27,8 @@ GROUNDS = {"vdd", "vss", "0"}
 KNOWN = set(INPUT_SERIES) | {STAGE1, DEGENERATION, STAGE2, BUFFER, DETECTOR} | {
     name for names in SHUNTS.values() for name in names}
 
-# One-port and two-port fixtures of the static deck, port numbers in order
-STATIC_PORTS = ["buffer_in", "buffer_out", "detector"] + INPUT_SERIES + [
-    name for names in SHUNTS.values() for name in names]
-STAGE_PORTS = ["stage1_in", "stage1_out", "stage2_in", "stage2_out"]
+# Passives of the path, each measured as a one-port
+PASSIVES = INPUT_SERIES + [name for names in SHUNTS.values() for name in names]
 PASSIVES_A_DECK = 4
 
 
@@ -304,9 +302,8 @@ def measure(folder):
     frequency, buffer, detector = parse_static(folder / "static.txt", vectors)
     ports = {"detector": detector}
 
-    passives = STATIC_PORTS[3:]
-    for part, start in enumerate(range(0, len(passives), PASSIVES_A_DECK)):
-        names = passives[start:start + PASSIVES_A_DECK]
+    for part, start in enumerate(range(0, len(PASSIVES), PASSIVES_A_DECK)):
+        names = PASSIVES[start:start + PASSIVES_A_DECK]
         deck, vectors = passive_deck(elements, names, f"passives{part}.txt")
         (folder / f"rf_passives{part}.sp").write_text(deck)
         rundir.ngspice(folder, f"rf_passives{part}.sp")
@@ -320,7 +317,6 @@ def measure(folder):
 
 
 # Noise of the three sections, each from a noiseless 50 ohm source into a noiseless 50 ohm load
-NOISE_SECTIONS = ("input", "middle", "output")
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 

@@ -1,6 +1,6 @@
 """Calibration search of cal_ctrl, slot by slot"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 CODES = 32
 TOP = CODES - 1
@@ -58,8 +58,6 @@ class Result:
     entries: list = field(default_factory=list)
     failure: str = ""
     raises: int = 0
-    decisions: int = 0
-    slots: int = 0
 
 
 class Calibration:
@@ -78,20 +76,18 @@ class Calibration:
         else:
             before = self.history[-1][0] if self.history else None
         self.history.append((pins, before))
-        self.result.slots += 1
 
     def decision(self):
         """The comparison made at the start of the last slot, on the slot before it."""
         if len(self.history) < 2:
             raise SearchError("a decision was asked for before two slots had passed")
         pins, before = self.history[-2]
-        self.result.decisions += 1
         return self.table.above(pins, before)
 
     def raise_pilot(self, pins):
         """Handshake for 4 dB more: the old level for a slot, then the new one."""
         self.hold(pins)
-        raised = Pins(pins.level + 1, pins.code1, pins.code2, pins.tap)
+        raised = replace(pins, level=pins.level + 1)
         self.hold(raised)
         self.result.raises += 1
         return raised
@@ -156,7 +152,10 @@ class Calibration:
 
     def stride(self, pins):
         """Entry 0: stage 1 strides down four codes, then climbs back one code at a time."""
+        climb = False
+
         def down(pins, judged, decision):
+            nonlocal climb
             if judged is None:
                 return replace(pins, code1=max(pins.code1 - STRIDE, 0)), False
             if decision and judged.code1 == 0:
@@ -164,14 +163,13 @@ class Calibration:
             if not decision and judged.code1 == TOP:
                 return replace(pins, code1=TOP), True
             if not decision:
-                self.climb_from = judged.code1 + 1
+                climb = True
                 return replace(pins, code1=judged.code1 + 1), True
             return replace(pins, code1=max(pins.code1 - STRIDE, 0)), False
 
-        self.climb_from = None
         pins = self.walk(pins, down)
         self.hold(pins)
-        if self.climb_from is None:
+        if not climb:
             return pins
 
         def up(pins, judged, decision):
@@ -211,12 +209,6 @@ class Calibration:
 
         pins = self.walk(pins, down)
         return pins, found["state"]
-
-
-def replace(pins, **changes):
-    values = {"level": pins.level, "code1": pins.code1, "code2": pins.code2, "tap": pins.tap}
-    values.update(changes)
-    return Pins(**values)
 
 
 def calibrate(table):

@@ -79,15 +79,12 @@ def run_cases(table, folder, design):
     compile_bench(MODEL_BENCH, image, design)
     total = 0
     for name, variant, plusargs, failure in variants(table):
-        if failure is None:
-            expected = search.calibrate(variant)
-        else:
-            expected = search.calibrate(variant)
-            if failure and not expected.failure.startswith(failure):
-                raise BenchError(f"case '{name}': the model's search gives '{expected.failure}', "
-                                 f"not '{failure}'")
-            if not failure and expected.failure:
-                raise BenchError(f"case '{name}': the model's search fails: {expected.failure}")
+        expected = search.calibrate(variant)
+        if failure and not expected.failure.startswith(failure):
+            raise BenchError(f"case '{name}': the model's search gives '{expected.failure}', "
+                             f"not '{failure}'")
+        if failure == "" and expected.failure:
+            raise BenchError(f"case '{name}': the model's search fails: {expected.failure}")
         stem = re.sub(r"\W+", "_", name)
         table_path = folder / f"{stem}.table"
         expected_file = folder / f"{stem}.expected"
