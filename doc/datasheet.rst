@@ -122,7 +122,11 @@ With the model's table of the typical corner, the logic bench's normal case runs
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one run, ``signoff run signoff/omesteer.toml`` in the clean-clone ``.ci/run`` of this release, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Minimum and maximum are taken over the corners that the row names, and the typical value is the tt figure. Stage 1 is simulated from its extracted layout in every whole-circuit bench, and the other blocks from their schematics. A figure marked model comes from the Python model, whose parameters are block runs of the same corner.
+Every figure below but the two rows marked fast_hot_low comes from one run, ``signoff run signoff/omesteer.toml`` in the clean-clone ``.ci/run`` of this release, at the corners tt (1.2 V, 27 C), slow (ss, 1.14 V, 85 C), slow_cold (ss, 1.14 V, -40 C) and fast (ff, 1.26 V, -40 C). Minimum and maximum are taken over the corners that the row names, and the typical value is the tt figure.
+
+These four corners do not bound the operating range of 1.14 to 1.26 V and -40 to 85 C, because they hold fast silicon only at -40 C. Fast silicon at 85 C runs the constant-gm bias at its highest current and the stages at their lowest gain. It draws more than the maximum analog supply power given below: at 1.14 V the analog rail draws 28.52 mA at its operating point, 32.51 mW (codes 0 and 0, tap 0 selected, clock parked low, lref 18 uA from a current source, 50 ohm on rf_in and rf_out, no signal), and at 1.26 V it draws more than 32 mW as well, which no run of the project has measured. It also gives less gain and a worse input match than the minimum and maximum shown. The rows marked fast_hot_low give those two figures at ff, 1.14 V, 85 C with fast passives. They and the supply current at 1.14 V come from the states bench of the crossed-corner review on the circuit of this release, ``signoff sim review/crossed.toml states --corner fast_hot_low`` (one of the runs of ``make review-crossed``).
+
+Stage 1 is simulated from its extracted layout in every whole-circuit bench, and the other blocks from their schematics. A figure marked model comes from the Python model, whose parameters are block runs of the same corner.
 
 .. list-table:: Signal path at 19 GHz unless stated
    :header-rows: 1
@@ -152,6 +156,12 @@ Every figure below comes from one run, ``signoff run signoff/omesteer.toml`` in 
      - 9.91
      - dB
      - states bench
+   * - The same at fast_hot_low (ff, 1.14 V, 85 C, fast passives)
+     - 4.13
+     - 
+     - 
+     - dB
+     - states bench, crossed-corner review
    * - Calibrated gain range, 32 states
      - 
      - 15.5
@@ -182,6 +192,12 @@ Every figure below comes from one run, ``signoff run signoff/omesteer.toml`` in 
      - -11.75
      - dB
      - states bench
+   * - The same at fast_hot_low (ff, 1.14 V, 85 C, fast passives)
+     - 
+     - 
+     - -10.28
+     - dB
+     - states bench, crossed-corner review
    * - Noise figure at maximum gain
      - 3.89
      - 5.01
